@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------------
+# Makefile   build, benches and sign-off of the channel
+# ------------------------------------------------------------------------------
+PYTHON  ?= /usr/bin/python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists typical signoff test pending ci clean
+
+all: netlists
+
+# generated netlists are rebuilt and must equal the committed ones
+netlists:
+	@for generator in $(wildcard benches/gen/*.py); do \
+	    cell=$$(basename $$generator .py); \
+	    $(PYTHON) $$generator > build/gen.$$cell.spice.new || exit 1; \
+	    cmp -s build/gen.$$cell.spice.new cells/$$cell.spice || \
+	        { echo "cells/$$cell.spice differs from $$generator"; exit 1; }; \
+	done; true
+
+# the channel's main job at the typical corner: a 30 fC pulse after trim
+typical: all
+	$(SIGNOFF) sim signoff/channel.toml pulse --corner tt
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+ci: signoff test pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+* ------------------------------------------------------------------------------
+* channel.spice   top level of the charge-readout channel
+* ------------------------------------------------------------------------------
+.subckt channel in out pd trim0 trim1 trim2 trim3 vdd vss
+xcore in in out pd trim0 trim1 trim2 trim3 vdd vss channel_core
+.ends channel
+
+* ------------------------------------------------------------------------------
+* Channel with the preamplifier's input node in two parts
+* ------------------------------------------------------------------------------
+* The loop-gain bench joins in and fb through its probe. Everywhere else they
+* are one net.
+.subckt channel_core in fb out pd trim0 trim1 trim2 trim3 vdd vss
+
+* blocks
+xpreamp  in  fb  pre  vgf  pd  pdb  ibn  ibp  vdd  vss  preamp
+xpzc     pre pz  vgf  vcas vss                          pzc
+xshaper  pz  out vpz  pd   pdb ibs  trim0 trim1 trim2 trim3 vdd vss shaper
+xbias    pd  pdb ibn  ibp  ibs vgf  vcas  vpz   pre   vdd   vss     bias
+
+* estimated wire loads between the blocks, metal 2 and 3 at 0.1 to 0.2 fF/um
+cwire_pre   pre   vss  40f
+cwire_pz    pz    vss  30f
+cwire_vgf   vgf   vss  60f
+cwire_vcas  vcas  vss  20f
+cwire_vpz   vpz   vss  20f
+cwire_ibn   ibn   vss  20f
+cwire_ibp   ibp   vss  20f
+cwire_ibs   ibs   vss  30f
+cwire_pd    pd    vss  30f
+cwire_pdb   pdb   vss  40f
+cwire_out   out   vss  20f
+.ends channel_core

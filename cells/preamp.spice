@@ -1,0 +1,2 @@
+.subckt preamp in pre vgf pd pdb ibn ibp vdd vss
+.ends preamp

@@ -1,0 +1,2 @@
+.subckt pzc pre pz vgf vcas vss
+.ends pzc

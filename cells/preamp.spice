@@ -1,2 +1,104 @@
-.subckt preamp in pre vgf pd pdb ibn ibp vdd vss
+* ------------------------------------------------------------------------------
+* preamp.spice   charge-sensitive preamplifier, folded cascode
+* ------------------------------------------------------------------------------
+* The input gate is `in` and the feedback pair returns to `fb`. The channel
+* joins them; the loop-gain testbench opens the loop between them.
+.subckt preamp in fb pre vgf pd pdb ibn ibp vdd vss
+
+* ------------------------------------------------------------------------------
+* Input device
+* ------------------------------------------------------------------------------
+
+* power-down header
+* It opens the input device's source, so the folding node can be held low in
+* power-down and every edge at enable pushes charge into `in`, where Mf
+* removes it fast.
+xmh1   src   pd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=14.5 pd=58 ps=58
+xmh2   src   pd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=14.5 pd=58 ps=58
+
+* input device, W/L 3600/0.5 at 300 uA
+* 1800 um2 of gate is near capacitive matching to the strip, and moderate
+* inversion gives gm near 7.4 mS.
+xm1a   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+xm1b   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+xm1c   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+xm1d   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+xm1e   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+xm1f   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+xm1g   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+xm1h   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+xm1i   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+xm1j   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+xm1k   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+xm1l   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 as=43.5 pd=162 ps=162
+
+* ------------------------------------------------------------------------------
+* Folded branch
+* ------------------------------------------------------------------------------
+
+* folding sink, 33 units of the ibn diode
+* Long and at about 0.2 V overdrive, so its gm stays well under the input
+* device's and adds little series noise.
+xms1   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms2   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms3   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms4   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms5   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms6   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms7   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms8   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms9   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms10  fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms11  fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+
+* folding cascode, 30 uA
+xmcn   pre   vbnc  fold  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24
+
+* load, three units of the ibp diode, and its cascode
+xml1   ld    ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xml2   ld    ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xml3   ld    ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmcp   pre   vbpc  ld    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+* mirror references
+xdn    ibn   ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xdp    ibp   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* cascode gate references, one unit each
+* Long diodes at the cascodes' current, so the folding node sits near 0.3 V
+* and the load keeps 0.2 V across it.
+xbn1   vbpc  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xbp2   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp1   vbnc  ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xbn2   vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down clamps
+xmpf   fold  pd    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpn   ibn   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpp   ibp   pdb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Feedback and load
+* ------------------------------------------------------------------------------
+
+* feedback transistor Mf
+* W L of 100 um2 keeps its threshold mismatch against the pole-zero copies
+* near 0.4 mV. It carries the leakage in weak inversion.
+xmf    fb    vgf   pre   vss  sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* feedback capacitor Cf, 400 fF, top plate on the input
+xcf    fb    pre   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* load capacitor Cl, 3.6 pF, sets the crossover
+xcl1   pre   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcl2   pre   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* estimated wire loads
+cw_in    in    vss  50f
+cw_fold  fold  vss  80f
+cw_src   src   vss  60f
 .ends preamp

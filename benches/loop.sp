@@ -2,10 +2,11 @@
 .include cells/channel.spice
 
 * Two copies of the channel share one AC run: copy v takes the probe's voltage
-* injection and copy i its current injection (Tian's method), so the loop gain
-* comes from one plot and the DC loop stays closed.
+* injection and copy i its current injection, so the loop gain comes from one
+* plot and the DC loop stays closed. The nodesets keep the operating point off
+* the latched state with `in` far above vdd, which is also a DC solution.
 
-* charge state: Mf's current after a charge q is 1 nA exp(q/(Cf Ut))
+* charge state in fC: Mf's current after a charge q is 1 nA exp(q/(Cf Ut))
 .param qstate=0
 
 * supply and control pins
@@ -19,7 +20,7 @@ vtrim3 trim3 0 {vdd}
 
 * copy v
 cdetector_v in_v 0 10p
-bleak_v 0 in_v i = 1n*exp({qstate}/(400f*8.617333e-5*(temper+273.15)))
+bleak_v 0 in_v i = 1n*exp({qstate}*1e-15/(400f*8.617333e-5*(temper+273.15)))
 xchannel_v in_v fb_v out_v pd trim0 trim1 trim2 trim3 vdd 0 channel_core
 vprobe_v fb_v in_v dc 0 ac 1
 iprobe_v 0 fb_v dc 0 ac 0
@@ -27,29 +28,35 @@ cload_v out_v 0 1p
 
 * copy i
 cdetector_i in_i 0 10p
-bleak_i 0 in_i i = 1n*exp({qstate}/(400f*8.617333e-5*(temper+273.15)))
+bleak_i 0 in_i i = 1n*exp({qstate}*1e-15/(400f*8.617333e-5*(temper+273.15)))
 xchannel_i in_i fb_i out_i pd trim0 trim1 trim2 trim3 vdd 0 channel_core
 vprobe_i fb_i in_i dc 0 ac 0
 iprobe_i 0 fb_i dc 0 ac 1
 cload_i out_i 0 1p
 
+.nodeset v(in_v)=0.9 v(in_i)=0.9
+
 .control
-foreach charge 0 10f 20f 30f
+foreach charge 0 10 20 30
   alterparam qstate = $charge
   reset
   ac dec 40 1k 1g
-  let b = i(vprobe_v)
-  let d = v(fb_v)
-  let a = i(vprobe_i)
-  let c = v(fb_i)
-  let gain = (2*(a*d - b*c) - a + d) / (2*(b*c - a*d) + a - d + 1)
+
+  * Middlebrook: voltage ratio of copy v, current ratio of copy i
+  let return_voltage = v(fb_v)
+  let forward_current = i(vprobe_i)
+  let voltage_ratio = -return_voltage/(return_voltage - 1)
+  let current_ratio = (1 - forward_current)/forward_current
+  let gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+
   let magnitude = db(gain)
   let phase = 180/pi*cph(gain)
   meas ac crossover when magnitude=0 fall=1
   meas ac crossing_phase find phase at=crossover
   let margin = 180 + crossing_phase
+  let crossover_mhz = crossover/1e6
   echo "charge_fc = $charge"
-  echo "crossover_mhz = $&crossover"
+  echo "crossover_mhz = $&crossover_mhz"
   echo "phase_margin_deg = $&margin"
   destroy all
 end

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * The input gate is `in` and the feedback pair returns to `fb`. The channel
 * joins them; the loop-gain testbench opens the loop between them.
-.subckt preamp in fb pre vgf pd pdb ibn ibp vdd vss
+.subckt preamp in fb pre vgf inrest pd pdb ibn ibp vdd vss
 
 * ------------------------------------------------------------------------------
 * Input device
@@ -72,11 +72,15 @@ xdp    ibp   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=
 * Long diodes at the cascodes' current, so the folding node sits near 0.3 V
 * and the load keeps 0.2 V across it.
 xbn1   vbpc  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xbp2   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp2   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.6 ps=5.6
 xbp1   vbnc  ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xbn2   vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps
+* The input tie holds `in` a little above its active level while the channel
+* sleeps, so the leakage has a path and the charge left on `in` at enable is
+* an excess that Mf removes fast, never a deficit that only the leakage fills.
+xmti   in    pd    inrest vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpf   fold  pd    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpn   ibn   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp   ibp   pdb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

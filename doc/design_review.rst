@@ -1,0 +1,145 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   review findings of the channel plan
+.. ----------------------------------------------------------------------------
+
+=============================
+Channel design review record
+=============================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed by reading and by small numeric models before any
+circuit was drawn. The table below holds every finding with its failing case,
+its severity, the fix taken into the design and the bench or row that covers
+it. Rows of ``signoff/channel.toml`` are named as ``bench.figure`` and
+``spec:row``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With Cf of 200 fF a 30 fC charge lifts Mf to about 330 nA, its
+       feedback zero passes the 4 MHz crossover and the preamplifier margin
+       falls to 10 to 18 degrees. Nothing loaded ``pre`` for the planned
+       crossover.
+     - serious
+     - Cf is 400 fF (75 mV for 30 fC) and a 3.6 pF MIM load Cl sits at
+       ``pre``. The margin is judged with Mf at 1 nA exp(Q/(Cf Ut)) for 0,
+       10, 20 and 30 fC.
+     - ``loop.phase_margin_deg``, ``spec:preamp_phase_margin`` at every
+       corner
+   * - DR2
+     - An integrator gain of 16 puts the whole output swing on int2's
+       feedback pair, so the pair switches and the INL reaches 9 to 10%.
+     - serious
+     - Integrator gains near one, every pair's input at 30 fC under 0.4 of
+       its overdrive, the gain made in the output stage with a res_high_po
+       feedback ratio.
+     - ``linearity.inl_pct``, ``spec:inl`` at every corner
+   * - DR3
+     - With ``pz`` at the input-device level no pair type fits its common
+       mode at both process ends.
+     - serious
+     - Common-gate Mc between the Mz drains and ``pz``, its gate from an
+       input replica. ``pz`` sits at vpz, which the bias places above
+       ``in`` + 0.1 V.
+     - ``pulse`` and ``linearity`` at ss_cold and ff_hot
+   * - DR4
+     - A tail-current DAC in strong inversion spans only 1.35 in gm against
+       the 1.74 that the R and C corners need.
+     - serious
+     - Identical unit pairs at one current density. The code switches whole
+       units, so gm goes as k0 + code with k0 = 20.
+     - ``peaking.tp_us``, ``spec:peaking_time`` and
+       ``spec:peaking_time_mismatch``
+   * - DR5
+     - At the fast corner a code that rounds slow at 27 C ends 5.2% slow at
+       70 C.
+     - serious
+     - The code is chosen against 0.994 us, the centre of the drift over
+       0 to 70 C.
+     - ``peaking.tp_us`` and ``peaking.tp_held_us``
+       (``spec:peaking_time_held``)
+   * - DR6
+     - In a long power-down the leakage has no path, charges ``in`` past vdd
+       and leaves through Mf for 100 to 200 us after enable.
+     - serious
+     - A keep-alive holds the input replica and vgf. ``pre`` is tied to its
+       rest level and ``in`` to a level a little above its own in
+       power-down, so the leakage has a path and the first edge finds
+       excess charge on ``in``, which Mf removes fast.
+     - ``wakeup.wakeup_error_pct`` from the state of a long power-down,
+       ``power.powerdown_ua``
+   * - DR7
+     - A vgf replica fed by a few nA takes 27 to 55 us to recharge its gate
+       at ss_cold.
+     - serious
+     - The vgf replica runs at ten times Mf's current density and stays
+       alive on the keep-alive.
+     - ``wakeup.wakeup_error_pct``
+   * - DR8
+     - A start-up device that only turns off once the loop conducts draws
+       4 to 5 uA in power-down at ff_hot.
+     - serious
+     - pd disables the start-up and opens its sensing branch.
+     - ``power.powerdown_ua`` at ff_hot, ``startup.startup_us``
+   * - DR9
+     - A 16-code trim search in every pulse bench needs about 710 channel
+       transients, an hour on 2 cores.
+     - serious
+     - The code is computed from the two end codes and confirmed by a third
+       transient, inside one ngspice session per corner and sample.
+     - CI run time printed by ``.ci/run``
+   * - DR10
+     - The input device runs at an inversion coefficient of 0.3 to 0.4, so
+       its gm is near 7.4 mS, not 9 mS.
+     - minor
+     - The noise budget uses the lower gm.
+     - ``enc.enc_e``
+   * - DR11
+     - int1's noise adds at ``pz``, where one electron is 1/Cf, and is not
+       referred by 1/N.
+     - minor
+     - Integrator noise is sized as a voltage at ``pz``.
+     - ``enc.enc_e``
+
+2. Cases from the second review
+===============================
+
+Three further cases were raised against the plan. Each was checked by the
+shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Failing case
+     - Outcome
+   * - 1
+     - Two unity-gain 0.5 us integrators leave 2/e^2 of the ``pz`` step at
+       their output, so one electron is 0.108 uV there and 4 pF integrators
+       alone give about 530 e-.
+     - Held for the plan. The integrators were scaled to 20 pF with gm near
+       40 uS and the output-stage noise is part of the same .noise run.
+   * - 2
+     - After enable the folding node falls by over 1 V and takes about
+       0.6 pC from ``in`` through the input device's overlap, which only the
+       1 nA leakage can return.
+     - Held for the plan. The input device's source is opened by a header
+       and the folding node is held low in power-down, so every edge at
+       enable pushes charge into ``in``, and ``in`` rests a little above its
+       active level while the channel sleeps.
+   * - 3
+     - The peaking-time rows test each end of the trim range only at the
+       temperature where the drift hides a shortfall.
+     - Held. The peaking bench holds the chosen code and reports the
+       peaking time at 0 and 70 C at every process corner, judged by the
+       own row ``spec:peaking_time_held``.

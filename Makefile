@@ -11,12 +11,13 @@ all: netlists
 
 # generated netlists are rebuilt and must equal the committed ones
 netlists:
+	@mkdir -p build/netlists
 	@for generator in $(wildcard benches/gen/*.py); do \
 	    cell=$$(basename $$generator .py); \
-	    $(PYTHON) $$generator > build/gen.$$cell.spice.new || exit 1; \
-	    cmp -s build/gen.$$cell.spice.new cells/$$cell.spice || \
+	    $(PYTHON) $$generator build/netlists/$$cell.spice || exit 1; \
+	    cmp -s build/netlists/$$cell.spice cells/$$cell.spice || \
 	        { echo "cells/$$cell.spice differs from $$generator"; exit 1; }; \
-	done; true
+	done; echo "generated netlists match"
 
 # the channel's main job at the typical corner: a 30 fC pulse after trim
 typical: all

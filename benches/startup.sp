@@ -24,14 +24,14 @@ xload_ibp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6
 
 * shaper reference diode
 vsense_ibs ibs ibs_load 0
-xload_ibs1 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xload_ibs2 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xload_ibs3 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xload_ibs4 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xload_ibs5 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xload_ibs6 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xload_ibs7 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xload_ibs8 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xload_ibs1 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xload_ibs2 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xload_ibs3 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xload_ibs4 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xload_ibs5 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xload_ibs6 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xload_ibs7 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xload_ibs8 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * gate, cascode and common-mode loads with their wires
 cload_vgf  vgf  0 10.06p

@@ -7,8 +7,8 @@ from pathlib import Path
 
 # shaper unit device
 # An nfet_01v8 of W/L 0.42/20 has no ss operating point in the kit, so the
-# unit is 0.5/20.
-UNIT_W = 0.5
+# unit is 0.45/20, as in the shaper.
+UNIT_W = 0.45
 UNIT_L = 20
 
 # constant-gm core
@@ -20,6 +20,7 @@ MIRROR_W = 10
 MIRROR_L = 2
 
 # outputs, in core units
+IBS_SHARE = 0.75
 IBN_UNITS = 13
 IBP_UNITS = 13
 TAIL_UNITS = 8
@@ -39,7 +40,9 @@ KEEP_SEGMENT_L = 100
 # shaper common mode
 VPZ_TOP = 5
 VPZ_BOTTOM = 13
-VPZ_SEGMENT_L = 50
+VPZ_SEGMENT_L = 25
+VPZ_CAPS = 4
+VPZ_CAP_SIDE = 50
 
 lines = []
 
@@ -131,8 +134,8 @@ nfet("sui", "vp", "su", "vss", 0.42, 1)
 out()
 
 ruled("Output currents")
-out("* ibs, one core branch")
-pfet("sp", "ibs", "vp", "vdd", MIRROR_W, MIRROR_L)
+out("* ibs, three quarters of a core branch")
+pfet("sp", "ibs", "vp", "vdd", MIRROR_W * IBS_SHARE, MIRROR_L, "0.62 uA at tt, where the shaper's time constants are set")
 out()
 out(f"* ibn, {IBN_UNITS} core branches")
 for index in range(IBN_UNITS):
@@ -170,10 +173,18 @@ pfet("blo", "vgf", "bm", "vdd", 10, 1, "", "pfet_01v8_lvt")
 out()
 
 ruled("Shaper common mode")
-out("* switched divider, 0.72 of vdd")
+out("* switched divider, 0.72 of vdd at about 4 uA")
 pfet("zs", "zt", "pd", "vdd", 2, 0.5)
 resistor_chain("rzt", "zt", "vpz", VPZ_TOP, VPZ_SEGMENT_L)
 resistor_chain("rzb", "vpz", "vss", VPZ_BOTTOM, VPZ_SEGMENT_L)
+out()
+out("* vpz filter")
+out("* The shaper pairs couple the pz swing into vpz through their gates, and the")
+out("* divider alone would hand that charge back to pz as a slow tail. Twenty")
+out("* picofarads hold the kick under 2 mV and filter the divider noise below the")
+out("* shaper passband.")
+for index in range(VPZ_CAPS):
+    out(f"xcz{index + 1:<6} vpz     vss     sky130_fd_pr__cap_mim_m3_1 w=VPZ_CAP_SIDE l=VPZ_CAP_SIDE".replace("VPZ_CAP_SIDE", str(VPZ_CAP_SIDE)))
 out()
 
 ruled("Keep-alive reference")

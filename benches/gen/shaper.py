@@ -2,32 +2,42 @@
 # ------------------------------------------------------------------------------
 # shaper.py   writes cells/shaper.spice
 # ------------------------------------------------------------------------------
+import sys
 from pathlib import Path
 
-# unit sizes and counts
-UNIT_W = 0.42
+# unit pair
+# The unit is 0.45 um wide because the ss model of the 0.42/20 nfet gives a
+# singular matrix at zero bias, and the operating point then fails at 0 C.
+UNIT_W = 0.45
 UNIT_L = 20
-LOAD_L = 2
+LOAD_W = 0.42
+# The kit's lvt bins start at a finger of exactly 0.42 um, and w/nf can round
+# just below it, so the drawn finger is 0.4201 um.
+LOAD_FINGER = 0.4201
+LOAD_L = 4
 ALWAYS_ON = 20
 TRIM_BITS = 4
-WIDTH_A = 1
+
+# integrators and output transconductor
 WIDTH_1 = 2
-WIDTH_2 = 2
-UNITS_OUT = 48
-CAP_SIDE = 30
-CAPS_1 = 11
-CAPS_2 = 11
-CAPS_REF = 3
-FEEDBACK_CAP = (15, 15)
-FEEDBACK_SEGMENTS = 8
-FEEDBACK_SEGMENT_L = 100
-REF_UNITS = 8
-REF_SEGMENTS = 10
-REF_SEGMENT_L = 100
-MILLER_CAP = (12, 12)
-MILLER_SEGMENT_L = 20
-TAIL_AMP = 18
-SINK_STAGE2 = 36
+WIDTH_2 = 4
+UNITS_OUT = 128
+CAPS_1 = 8
+SIDE_1 = 24.2
+CAPS_2 = 16
+SIDE_2 = 24.2
+
+# output amplifier
+FEEDBACK_SEGMENTS = 5
+FEEDBACK_SEGMENT_L = 50
+FEEDBACK_CAP = 20
+DIVIDER_TOP = 15
+DIVIDER_BOTTOM = 5
+DIVIDER_SEGMENT_L = 100
+CAPS_REF = 2
+SIDE_REF = 30
+MILLER_CAP = 16
+ZERO_L = 40
 
 lines = []
 
@@ -37,57 +47,60 @@ def out(text=""):
 
 
 def num(value):
-    return f"{value:.4g}"
+    return f"{value:.6g}"
 
 
-def mos(kind, name, drain, gate, source, body, width, length, note=""):
+def mos(kind, name, drain, gate, source, body, width, length, fingers=1, note=""):
     area = num(0.29 * width)
     perimeter = num(2 * (width + 0.29))
-    text = (f"x{name:<8} {drain:<8} {gate:<8} {source:<8} {body:<4} sky130_fd_pr__{kind}_01v8 "
-            f"w={num(width)} l={num(length)} ad={area} as={area} pd={perimeter} ps={perimeter}")
+    text = (f"x{name:<8} {drain:<6} {gate:<6} {source:<6} {body:<4} sky130_fd_pr__{kind} "
+            f"w={num(width)} l={num(length)}")
+    if fingers > 1:
+        text += f" nf={fingers}"
+    text += f" ad={area} as={area} pd={perimeter} ps={perimeter}"
     out(text + (f"  $ {note}" if note else ""))
 
 
-def nfet(name, drain, gate, source, width, length, note=""):
-    mos("nfet", name, drain, gate, source, "vss", width, length, note)
+def nfet(name, drain, gate, source, width, length, fingers=1, note=""):
+    mos("nfet_01v8", name, drain, gate, source, "vss", width, length, fingers, note)
 
 
-def pfet(name, drain, gate, source, width, length, note=""):
-    mos("pfet", name, drain, gate, source, "vdd", width, length, note)
+def pfet(name, drain, gate, source, width, length, fingers=1, note=""):
+    mos("pfet_01v8", name, drain, gate, source, "vdd", width, length, fingers, note)
 
 
-def mim(name, top, bottom, width, length):
-    out(f"x{name:<8} {top:<8} {bottom:<8} sky130_fd_pr__cap_mim_m3_1 w={width} l={length}")
+def plvt(name, drain, gate, source, width, length, fingers=1, note=""):
+    mos("pfet_01v8_lvt", name, drain, gate, source, "vdd", width, length, fingers, note)
+
+
+def mim(name, top, bottom, side):
+    out(f"x{name:<8} {top:<6} {bottom:<6} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
 
 
 def resistor_chain(name, start, end, segments, length):
     nodes = [start] + [f"{name}{k}" for k in range(1, segments)] + [end]
     for k in range(segments):
-        out(f"x{name}{k + 1:<5} {nodes[k]:<8} {nodes[k + 1]:<8} vss  "
+        out(f"x{name}{k + 1:<5} {nodes[k]:<6} {nodes[k + 1]:<6} vss  "
             f"sky130_fd_pr__res_high_po_0p35 l={length}")
 
 
-def unit_pair(prefix, index, plus, minus, output, mirror, tail_gate, width):
-    tail = f"{prefix}t{index}"
-    w_in = width * UNIT_W
-    nfet(f"{prefix}a{index}", mirror, plus, tail, w_in, UNIT_L)
-    nfet(f"{prefix}b{index}", output, minus, tail, w_in, UNIT_L)
-    nfet(f"{prefix}s{index}", tail, tail_gate, "vss", 2 * w_in, UNIT_L)
-    pfet(f"{prefix}p{index}", mirror, mirror, "vdd", w_in, LOAD_L)
-    pfet(f"{prefix}q{index}", output, mirror, "vdd", w_in, LOAD_L)
+def pair_group(prefix, label, plus, minus, output, mirror, tail_gate, units):
+    """A group of unit pairs that share one tail gate, drawn as multi-finger
+    devices, one finger for each unit."""
+    tail = f"{prefix}t{label}"
+    nfet(f"{prefix}a{label}", mirror, plus, tail, units * UNIT_W, UNIT_L, units)
+    nfet(f"{prefix}b{label}", output, minus, tail, units * UNIT_W, UNIT_L, units)
+    nfet(f"{prefix}s{label}", tail, tail_gate, "vss", 2 * units * UNIT_W, UNIT_L, 2 * units)
+    plvt(f"{prefix}p{label}", mirror, mirror, "vdd", units * LOAD_FINGER, LOAD_L, units)
+    plvt(f"{prefix}q{label}", output, mirror, "vdd", units * LOAD_FINGER, LOAD_L, units)
 
 
 def trimmed_transconductor(title, prefix, plus, minus, output, width):
-    out(f"* {title}")
+    out(f"* {title}, {ALWAYS_ON} + code units of {width} unit pair{'s' if width > 1 else ''}")
     mirror = f"{prefix}m"
-    index = 0
-    for _ in range(ALWAYS_ON):
-        index += 1
-        unit_pair(prefix, index, plus, minus, output, mirror, "ibs", width)
+    pair_group(prefix, "0", plus, minus, output, mirror, "ibs", ALWAYS_ON * width)
     for bit in range(TRIM_BITS):
-        for _ in range(2 ** bit):
-            index += 1
-            unit_pair(prefix, index, plus, minus, output, mirror, f"tg{bit}", width)
+        pair_group(prefix, f"b{bit}", plus, minus, output, mirror, f"tg{bit}", 2 ** bit * width)
     pfet(f"{prefix}pu", mirror, "pdb", "vdd", UNIT_W, 1)
     out()
 
@@ -104,10 +117,18 @@ out("* shaper.spice   CR-RC^2 gm-C shaper with trim and output stage")
 out("* " + "-" * 78)
 out("* Generated by benches/gen/shaper.py. Edit the script, not this file.")
 out(".subckt shaper pz out vpz pd pdb ibs trim0 trim1 trim2 trim3 vdd vss")
+out("xcore pz out out vpz pd pdb ibs trim0 trim1 trim2 trim3 vdd vss shaper_core")
+out(".ends shaper")
+out()
+out("* The output amplifier loop is open between out and fb, so the loop bench")
+out("* can break it. The shaper above joins the two.")
+out(".subckt shaper_core pz out fb vpz pd pdb ibs trim0 trim1 trim2 trim3 vdd vss")
 out()
 
 section("Bias and trim")
 out("* reference diode, a copy of the constant-gm device group")
+out("* The unit is 0.45 um wide because the ss model of the 0.42/20 nfet gives a")
+out("* singular matrix at zero bias, and the operating point then fails at 0 C.")
 for k in range(8):
     nfet(f"mr{k + 1}", "ibs", "ibs", "vss", UNIT_W, UNIT_L)
 nfet("mrpd", "ibs", "pd", "vss", UNIT_W, 1)
@@ -124,16 +145,19 @@ for bit in range(TRIM_BITS):
 out()
 
 section("Termination and integrators")
-trimmed_transconductor("termination gA", "ga", "vpz", "pz", "pz", WIDTH_A)
+out("* The unit loads are lvt pfets of 0.42/4, so the mirror pole stays above 4 MHz")
+out("* and the mirror node sits near vpz at tt.")
+out()
+trimmed_transconductor("termination gA", "ga", "vpz", "pz", "pz", 1)
 trimmed_transconductor("first integrator", "ia", "pz", "out1", "out1", WIDTH_1)
 out("* first integrator capacitor")
 for k in range(CAPS_1):
-    mim(f"c1{k + 1}", "out1", "vss", CAP_SIDE, CAP_SIDE)
+    mim(f"c1{k + 1}", "out1", "vss", SIDE_1)
 out()
 trimmed_transconductor("second integrator", "ib", "out1", "out2", "out2", WIDTH_2)
 out("* second integrator capacitor")
 for k in range(CAPS_2):
-    mim(f"c2{k + 1}", "out2", "vss", CAP_SIDE, CAP_SIDE)
+    mim(f"c2{k + 1}", "out2", "vss", SIDE_2)
 out()
 out("* power-down holds on the signal nodes")
 for node in ("pz", "out1", "out2"):
@@ -141,41 +165,57 @@ for node in ("pz", "out1", "out2"):
 out()
 
 section("Output stage")
-out("* output transconductor, fixed units, out2 on the diode side for a positive pulse")
-for k in range(UNITS_OUT):
-    unit_pair("go", k + 1, "out2", "vpz", "sum", "gom", "ibs", 1)
-pfet("gopu", "gom", "pdb", "vdd", UNIT_W, 1)
+out("* output transconductor, fixed units, current into sum follows out2 - vpz")
+nfet("goa", "goa", "out2", "got", UNITS_OUT * UNIT_W, UNIT_L, UNITS_OUT)
+nfet("gob", "gob", "vpz", "got", UNITS_OUT * UNIT_W, UNIT_L, UNITS_OUT)
+nfet("gos", "got", "ibs", "vss", 2 * UNITS_OUT * UNIT_W, UNIT_L, 2 * UNITS_OUT)
 out()
-out("* baseline reference, a resistor ratio against the constant-gm resistor")
-nfet("vrn", "vrm", "ibs", "vss", REF_UNITS * UNIT_W, UNIT_L)
-pfet("vrp", "vrm", "vrm", "vdd", 1, LOAD_L)
-pfet("vrq", "vref", "vrm", "vdd", 1, LOAD_L)
-pfet("vrpu", "vrm", "pdb", "vdd", UNIT_W, 1)
-resistor_chain("rr", "vref", "vss", REF_SEGMENTS, REF_SEGMENT_L)
+out("* output mirrors")
+plvt("gopa", "goa", "goa", "vdd", 8, 4, 4)
+plvt("goqa", "sum", "goa", "vdd", 8, 4, 4)
+plvt("gopb", "gob", "gob", "vdd", 8, 4, 4)
+plvt("goqb", "gon", "gob", "vdd", 8, 4, 4)
+nfet("gona", "gon", "gon", "vss", 4, 8, 2, note="sum sits near 0.45 V")
+nfet("gonb", "sum", "gon", "vss", 4, 8, 2)
+pfet("gopua", "goa", "pdb", "vdd", UNIT_W, 1)
+pfet("gopub", "gob", "pdb", "vdd", UNIT_W, 1)
+out()
+out("* baseline reference, a quarter of the supply")
+resistor_chain("rt", "vdd", "vref", DIVIDER_TOP, DIVIDER_SEGMENT_L)
+resistor_chain("rb", "vref", "rbs", DIVIDER_BOTTOM, DIVIDER_SEGMENT_L)
+nfet("rbsw", "rbs", "pdb", "vss", 1, 0.5)
 for k in range(CAPS_REF):
-    mim(f"cr{k + 1}", "vref", "vss", CAP_SIDE, CAP_SIDE)
+    mim(f"cr{k + 1}", "vref", "vss", SIDE_REF)
 out()
-out("* transimpedance amplifier, first stage")
-nfet("ta1", "tam", "sum", "tat", 4, 1)
-nfet("ta2", "tao", "vref", "tat", 4, 1)
-nfet("tas", "tat", "ibs", "vss", TAIL_AMP * UNIT_W, UNIT_L)
-pfet("tap", "tam", "tam", "vdd", 2, 1)
-pfet("taq", "tao", "tam", "vdd", 2, 1)
-pfet("tapu", "tam", "pdb", "vdd", UNIT_W, 1)
-pfet("taou", "tao", "pdb", "vdd", UNIT_W, 1)
+out("* amplifier bias")
+nfet("ab1", "abp", "ibs", "vss", 4 * UNIT_W, UNIT_L, 4)
+pfet("ab2", "abp", "abp", "vdd", 1, 4)
+pfet("abpu", "abp", "pdb", "vdd", UNIT_W, 1)
 out()
-out("* transimpedance amplifier, second stage")
-pfet("tb1", "out", "tao", "vdd", 8, 0.5)
-nfet("tbs", "out", "ibs", "vss", SINK_STAGE2 * UNIT_W, UNIT_L)
-nfet("tbpd", "out", "pd", "vss", UNIT_W, 0.5)
-resistor_chain("rz", "tao", "tz", 1, MILLER_SEGMENT_L)
-mim("cc", "tz", "out", *MILLER_CAP)
+out("* amplifier first stage")
+pfet("aa1", "aat", "abp", "vdd", 16, 4, 16)
+plvt("aa2", "aam", "sum", "aat", 8, 1, 4)
+plvt("aa3", "aao", "vref", "aat", 8, 1, 4)
+nfet("aa4", "aam", "aam", "vss", 2, 2, 2)
+nfet("aa5", "aao", "aam", "vss", 2, 2, 2)
 out()
-out("* feedback network, gain gm_o*Rf")
-out("* Cf across Rf adds a fourth pole that limits the noise bandwidth of the")
-out("* output transconductor, the integrators are sized faster to keep tp.")
-resistor_chain("rf", "out", "sum", FEEDBACK_SEGMENTS, FEEDBACK_SEGMENT_L)
-mim("cf", "sum", "out", *FEEDBACK_CAP)
-out(".ends shaper")
+out("* amplifier second stage")
+pfet("ao1", "out", "abp", "vdd", 32, 4, 16)
+nfet("ao2", "out", "aao", "vss", 8, 2, 8, note="four times aa5 for zero systematic offset")
+nfet("aopd", "out", "pd", "vss", UNIT_W, 0.5)
+resistor_chain("rz", "aao", "az", 1, ZERO_L)
+mim("cc", "az", "out", MILLER_CAP)
+out()
+out("* feedback network, gain set by gm of the output units times Rf")
+out("* Rf Cf is the fourth pole of the shaper (0.2 us), which limits the noise")
+out("* bandwidth of the output transconductor. The integrators are faster to keep tp.")
+resistor_chain("rf", "fb", "sum", FEEDBACK_SEGMENTS, FEEDBACK_SEGMENT_L)
+mim("cf", "sum", "fb", FEEDBACK_CAP)
+out()
+out("* estimated wire loads")
+for node in ("out1", "out2", "sum"):
+    out(f"cw{node:<6} {node:<6} vss 30f")
+out(".ends shaper_core")
 
-Path(__file__).resolve().parents[2].joinpath("cells", "shaper.spice").write_text("\n".join(lines) + "\n")
+target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[2] / "cells" / "shaper.spice"
+target.write_text("\n".join(lines) + "\n")

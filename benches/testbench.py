@@ -90,7 +90,6 @@ class Channel:
             self.sim.command("alterparam vsupply=%.6g" % vdd)
             self.conditions["vdd"] = vdd
         if temp is not None:
-            self.sim.command("option temp=%.6g" % temp)
             self.conditions["temp"] = temp
         if code is not None:
             if not measure.CODE_MIN <= code <= measure.CODE_MAX:
@@ -102,6 +101,9 @@ class Channel:
             self.sim.command("alterparam charge=%.6g" % charge)
             self.conditions["charge"] = charge
         self.sim.command("reset")
+
+        # reset restores the deck's .temp, so the temperature goes in after it
+        self.sim.command("option temp=%.6g" % self.conditions["temp"])
 
     def transient(self, stop=STOP, step=STEP):
         self.sim.command("destroy all")

@@ -27,6 +27,7 @@ def main():
     channel.sim.command("alterparam enable=%.6g" % ENABLE)
     channel.sim.command("alterparam start=%.6g" % (arrival - 11e-9))
     channel.sim.command("reset")
+    channel.sim.command("option temp=%.6g" % channel.conditions["temp"])
     time, values = channel.transient(stop=arrival + 6e-6)
     woken = measure.pulse(time, values["out"], arrival)
 

@@ -20,7 +20,7 @@ MIRROR_W = 10
 MIRROR_L = 2
 
 # outputs, in core units
-IBS_SHARE = 0.85
+IBS_SHARE = 1.0
 IBN_UNITS = 13
 IBP_UNITS = 13
 TAIL_UNITS = 8
@@ -134,8 +134,8 @@ nfet("sui", "vp", "su", "vss", 0.42, 1)
 out()
 
 ruled("Output currents")
-out("* ibs, 0.85 of a core branch")
-pfet("sp", "ibs", "vp", "vdd", MIRROR_W * IBS_SHARE, MIRROR_L, "about 0.7 uA at tt, which centres the trim range")
+out("* ibs, one core branch")
+pfet("sp", "ibs", "vp", "vdd", MIRROR_W * IBS_SHARE, MIRROR_L, "the shaper unit current, which centres the trim range")
 out()
 out(f"* ibn, {IBN_UNITS} core branches")
 for index in range(IBN_UNITS):

@@ -36,20 +36,20 @@ xm1l   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 
 * Folded branch
 * ------------------------------------------------------------------------------
 
-* folding sink, 33 units of the ibn diode
+* folding sink, 33 units of the ibn diode, gates on the filtered node sg
 * Long and at about 0.2 V overdrive, so its gm stays well under the input
 * device's and adds little series noise.
-xms1   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms2   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms3   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms4   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms5   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms6   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms7   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms8   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms9   fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms10  fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms11  fold  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms1   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms2   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms3   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms4   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms5   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms6   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms7   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms8   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms9   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms10  fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms11  fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
 
 * folding cascode, 30 uA
 xmcn   pre   vbnc  fold  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24
@@ -66,21 +66,56 @@ xmcp   pre   vbpc  ld    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=
 
 * mirror references
 xdn    ibn   ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* sink gate filter
+* The 33:1 sink mirror would multiply the bias core's noise into the input
+* device's drain. About 1 Mohm and 20 pF take it below the shaper passband.
+xrs1   ibn   rs1   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrs2   rs1   rs2   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrs3   rs2   rs3   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrs4   rs3   rs4   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrs5   rs4   rs5   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrs6   rs5   rs6   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrs7   rs6   rs7   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrs8   rs7   rs8   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrs9   rs8   rs9   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrs10  rs9   rs10  vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrs11  rs10  sg    vss  sky130_fd_pr__res_high_po_0p35 l=100
+xcs1   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcs2   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcs3   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcs4   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* enable timer and filter bypass
+* The timer capacitor is held empty in power-down and charges from a long
+* pfet once pd falls, for about 10 us. Until it crosses the inverter's
+* threshold the bypass shorts the filter, so the sinks settle with the bias
+* and the filter then holds an already settled level.
+xbyp   ibn   fast  sg    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp1   tm    pd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtp2   tmr   pd    tm    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtr    tmr   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtc1   tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtc2   tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtip   fast  tmr   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtin   fast  tmr   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdp    ibp   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * cascode gate references, one unit each
 * Long diodes at the cascodes' current, so the folding node sits near 0.3 V
-* and the load keeps 0.2 V across it.
+* and the load keeps about 0.3 V across it.
 xbn1   vbpc  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xbp2   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.6 ps=5.6
+xbp2   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xbp1   vbnc  ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xbn2   vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn2   vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down clamps
 * The input tie holds `in` a little above its active level while the channel
-* sleeps, so the leakage has a path and the charge left on `in` at enable is
-* an excess that Mf removes fast, never a deficit that only the leakage fills.
-xmti   in    pd    inrest vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sleeps and until the enable timer has run out, so the leakage has a path and
+* the charge left on `in` at release is an excess that Mf removes fast, never
+* a deficit that only the leakage fills. Released at pd falling, `in` was
+* drained below its rest level by Mf while the bias was still starting.
+xmti   in    fast  inrest vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpf   fold  pd    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpn   ibn   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp   ibp   pdb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -34,9 +34,9 @@ DECK = """* channel testbench
 vsupply supply 0 {{vsupply}}
 rsupply supply vdd 0.5
 
-* detector
+* detector, the leakage source doubling as the input of the noise analysis
 cdetector in 0 10p
-ileak 0 in dc 1n
+ileak 0 in dc 1n ac 1
 icharge 0 in pulse(0 {{charge/20n}} {{start}} 2n 2n 18n 1)
 
 * control pins

@@ -87,16 +87,15 @@ xcs3   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcs4   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * enable timer and filter bypass
-* The timer capacitor is held empty in power-down and charges from a long
-* pfet once pd falls, for about 10 us. Until it crosses the inverter's
-* threshold the bypass shorts the filter, so the sinks settle with the bias
-* and the filter then holds an already settled level.
+* The timer capacitor is held empty in power-down and charges from a 1:240
+* copy of the load reference, so it starts only once the bias runs and takes
+* about 8 us from there. Until it crosses the inverter's threshold `in` stays
+* tied and the bypass shorts the filter, so the sinks settle with the bias
+* and the filter then holds a settled level.
 xbyp   ibn   fast  sg    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp1   tm    pd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtp2   tmr   pd    tm    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtp    tmr   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtr    tmr   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtc1   tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xtc2   tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtc    tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xtip   fast  tmr   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtin   fast  tmr   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdp    ibp   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -117,6 +116,7 @@ xbn2   vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 p
 * drained below its rest level by Mf while the bias was still starting.
 xmti   in    fast  inrest vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpf   fold  pd    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 xmpn   ibn   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp   ibp   pdb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

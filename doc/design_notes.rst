@@ -39,3 +39,87 @@ The plan set the preamplifier crossover near 4 MHz with Cz taken as no load on
 77 to 107 degrees of margin over 0 to 30 fC (scratch loop deck with ideal bias
 sources). ``pre`` therefore settles with about 130 ns, which the shaper's trim
 absorbs.
+
+1.4 Shared supply in the loop-gain bench
+----------------------------------------
+
+With both copies of the channel on one supply through 0.5 ohm, the current
+injected into one copy reached the other through the supply and the bench
+printed a loop gain near 2 dB at 1 kHz. Each copy now has its own supply and
+the margin at tt is 102 to 115 degrees over 0 to 30 fC (``signoff sim``
+loop bench at tt).
+
+1.5 No ss operating point for the 0.42/20 unit
+----------------------------------------------
+
+A single nfet_01v8 of W/L 0.42/20 has no operating point in the kit's ss
+corner, even at zero bias, so every shaper and bias run failed at ss_cold. The
+shaper and constant-gm unit is 0.45/20 in both generators.
+
+1.6 Kit bins and multi-finger loads
+-----------------------------------
+
+Merging the shaper's unit pairs into multi-finger devices (one group for the
+20 fixed units and one for each trim bit) cut a whole-channel transient from
+85 s to 7 s at tt with the same pulse (0.524 V and 1.000 us in the shaper
+fixture either way). The pfet_01v8_lvt loads then failed to find a model,
+because w/nf rounds just below the 0.42 um bin edge. The load finger is drawn
+at 0.4201 um.
+
+1.7 vpz kicked by the shaper pairs
+----------------------------------
+
+The first channel run showed 7.5% undershoot although the shaper alone gave
+0.005%. ``pz`` swings 32 mV at 30 fC and the gA pairs couple that through
+their gates into vpz, which came from a 180 kohm divider with a few pF. The
+divider handed the charge back as a slow tail at ``pz``. A 20 pF MIM on vpz
+and a divider at 4 uA hold the kick near 2 mV, and the undershoot fell to
+0.5% at tt (scratch channel deck ``chan.sp``).
+
+1.8 Temperature lost at every reset
+-----------------------------------
+
+The bench scripts set the temperature with ``option temp`` and then issued
+``reset`` for the next code. ``reset`` restores the deck's ``.temp``, so the
+peaking times at 0 and 70 C were those at 27 C. The temperature is now set
+after every reset, and the held code shows a drift of -1.8% at 0 C and +3.4%
+at 70 C at tt.
+
+1.9 Bias current noise in the folding sink
+------------------------------------------
+
+The first ENC run gave 22 mV rms at the output, about 7800 e-. The folding
+sink mirrors the bias current 33 times, so the constant-gm core's noise
+appeared at the input device's drain as about 32 nV/sqrt(Hz) referred to the
+gate, twenty times the input device's own. The sink gates now sit behind
+about 1 Mohm and 20 pF, and the ENC is 890 e- at tt. An enable timer shorts
+the filter for the first microseconds after enable so the sinks still settle
+with the bias.
+
+1.10 The noise analysis and its input source
+---------------------------------------------
+
+``.noise`` aborted with no useful message until the input source named in
+the analysis, the leakage source, carried an AC value.
+
+1.11 Wake-up: `in` drained below its rest level
+-----------------------------------------------
+
+With the input tie released at pd falling, Mf drained ``in`` while the bias
+and vgf were still starting (vgf overshoots to about 1.6 V at tt), and
+``in`` ended 20 mV below its rest level with ``pre`` pinned high. Only the
+1 nA leakage could refill it, which is the failure of case 2 of the second
+review. The tie is now held until the enable timer runs out, about 8 us after
+the bias starts. That brings tt within a few percent, but the hold itself
+lets Mf and the 20 Mz copies carry microamperes, which pulls ``pz`` far below
+vpz, and at ss_cold ``pz`` has not recovered 20 us after enable. Holding the
+input stage and its cascodes off for the same time was tried and was worse
+at tt, because ``pre`` then fell to ground at turn-on and Mf overshot. The
+remaining fault is listed in ``signoff/pending``.
+
+2. Simulation time
+==================
+
+One whole-channel transient of 12 us with a 4 ns step takes 7 s at tt on one
+thread (scratch deck ``chan.sp``). A whole ``signoff run`` of the channel
+configuration takes about 4 minutes on 8 cores.

@@ -127,19 +127,27 @@ shortest simulation that shows it.
      - Two unity-gain 0.5 us integrators leave 2/e^2 of the ``pz`` step at
        their output, so one electron is 0.108 uV there and 4 pF integrators
        alone give about 530 e-.
-     - Held for the plan. The integrators were scaled to 20 pF with gm near
-       40 uS and the output-stage noise is part of the same .noise run.
+     - Held for the plan. The integrators were scaled to units of 2 and 4
+       pairs with 9.6 pF and 19 pF, and the output stage is inside the same
+       .noise run. The channel gives 890 e- at tt and 925 e- at
+       ss_cold (``enc``). The noise is now spread over the folding sinks,
+       gA, the integrators and the output stage. Still open and listed.
    * - 2
      - After enable the folding node falls by over 1 V and takes about
        0.6 pC from ``in`` through the input device's overlap, which only the
        1 nA leakage can return.
-     - Held for the plan. The input device's source is opened by a header
-       and the folding node is held low in power-down, so every edge at
-       enable pushes charge into ``in``, and ``in`` rests a little above its
-       active level while the channel sleeps.
+     - Held for the plan, and seen in simulation in another form: with the
+       input released at enable, Mf drained ``in`` below its rest level
+       while vgf was still starting. The folding node is now held low in
+       power-down, ``in`` is tied a little above its rest level and the tie
+       is held until an enable timer runs out. The wake-up error is 2.6% at
+       tt, 0.02% at ff_hot and 47.5% at ss_cold, and the wake-up run with
+       mismatch (own row ``spec:wakeup_mismatch``) reaches 3.4%. Still open
+       and listed.
    * - 3
      - The peaking-time rows test each end of the trim range only at the
        temperature where the drift hides a shortfall.
      - Held. The peaking bench holds the chosen code and reports the
-       peaking time at 0 and 70 C at every process corner, judged by the
-       own row ``spec:peaking_time_held``.
+       peaking time at 0 and 70 C at every process corner, judged by the own
+       row ``spec:peaking_time_held``. It shows the shortfall at ss_cold
+       (1.132 us at 70 C), which is listed with the range fix still to do.

@@ -1,0 +1,77 @@
+# amachargeshaper
+
+A charge-readout channel for a SKY130 radiation-detector chip. It reads one
+silicon strip (10 pF, 1 nA leakage) and gives a semi-Gaussian pulse with a
+1.0 us peaking time. A charge-sensitive preamplifier with a subthreshold MOS
+feedback is followed by a MOS pole-zero network, a CR-RC² gm-C shaper with a
+4-bit peaking-time trim and a constant-gm bias with start-up, power-down and
+a defined wake-up. Every block is a hand-written SPICE subcircuit on the
+sky130A kit.
+
+```
+           +---- Cf ----+             +---- Cz = 20 Cf ----------+
+           +---- Mf ----+             +---- Mz = 20 x Mf --[Mc]--+
+           |            |             |                          |
+  in ------+--[preamp]--+---- pre ----+--- Cl                    +--- pz --[gA]--[int1]--[int2]--[out stage]--- out
+ (10 pF,     folded                                                   CR     RC      RC     gain        1 pF
+  1 nA)      cascode       vgf (Mf, Mz)     vcas (Mc)     vpz (pz level)      20 + code unit pairs
+                                |               |            |                      |
+  pd, trim[3:0] ----------[ bias: constant-gm on res_high_po, start-up, keep-alive, replicas, vpz ]
+```
+
+## 1. Results
+
+The table below holds every row of the specification as the sign-off command
+judged it in the whole run of `signoff run signoff/channel.toml` of
+2026-12-23, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high) and
+ff_hot (ff, 1.98 V, 70 C, R and C low), with 10 fixed-seed mismatch samples
+at tt where a row asks for them. Every figure comes from the schematic netlists with
+junction areas and estimated wire loads. No block is drawn yet, so no figure
+is from an extracted layout. The worst corner is given.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| ENC (`enc`) | at most 600 e- | 925 e- | ss_cold (890 at tt) | not met, pending |
+| ENC stretch (`enc_stretch`) | at most 350 e- | 925 e- | ss_cold | stretch, not met |
+| Peaking time after trim (`peaking_time`) | 0.95 to 1.05 us | 1.072 us | ss_cold, code 15 | not met, pending |
+| Peaking time after trim, mismatch (`peaking_time_mismatch`) | 0.95 to 1.05 us | 0.992 to 1.002 us | tt, 10 samples | met |
+| Peaking time at code 8, before trim (`peaking_time_untrimmed`) | reported | 0.885 to 1.206 us | ff_hot to ss_cold | reported |
+| Peaking time held at 0 and 70 C (`peaking_time_held`, own row) | 0.95 to 1.05 us | 1.132 us | ss_cold at 70 C | not met, pending |
+| Full scale at 30 fC, typical (`function_tt`) | 0.15 to 1.0 V | 0.545 V | tt | met |
+| Full scale at 30 fC (`function`) | 0.12 to 1.0 V | 0.426 to 0.649 V | ss_cold to ff_hot | met |
+| Pole-zero undershoot at 30 fC (`undershoot`) | at most 2 % | 0.89 % | ff_hot | met |
+| Undershoot, mismatch (`undershoot_mismatch`) | at most 2 % | 0.82 % | tt, 10 samples | met |
+| INL, 0 to 30 fC (`inl`) | at most 1 % | 1.37 % | ff_hot (0.98 at tt) | not met, pending |
+| Active power (`active_power`) | at most 1.2 mW | 0.915 mW | tt | met |
+| Power-down current (`powerdown_current`) | at most 1 uA | 0.28 uA | ff_hot | met |
+| Wake-up error at 20 us (`wakeup`) | at most 1 % | 47.5 % | ss_cold (2.6 at tt) | not met, pending |
+| Wake-up error, mismatch (`wakeup_mismatch`, own row) | at most 1 % | 3.4 % | tt, 10 samples | not met, pending |
+| Preamplifier phase margin, 0 to 30 fC (`preamp_phase_margin`) | at least 55 deg | 97.7 deg | ss_cold | met |
+| Shaper loop phase margin (`shaper_phase_margin`) | at least 55 deg | 83.2 deg | ff_hot | met |
+| Bias start-up (`bias_startup`) | at most 10 us | 4.61 us | ss_cold | met |
+| Model against transistors (`model_agreement`) | at most 3 % | not run | | no model yet, pending |
+
+Rows that are not met stand in `signoff/pending` with their reason.
+
+## 2. Use
+
+The sign-off command `signoff` is a tool that the project needs. It is not
+part of the repository. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make typical` | the channel's main job at the typical corner: a 30 fC pulse after trim, through `signoff sim` |
+| `.ci/run` | what CI runs: installs what it needs, rebuilds the generated netlists, runs `signoff run` on every configuration in `signoff/`, the own tests, and prints `signoff/pending` and its run time |
+
+Other targets: `make signoff`, `make test` and `make pending`.
+
+## 3. Contents
+
+| Path | Contents |
+|---|---|
+| `cells/` | preamp, pzc, shaper and bias subcircuits, and the top level `channel.spice` |
+| `benches/` | ngspice decks, bench scripts and the measurement code; `benches/gen/` writes the regular netlists of the shaper and the bias |
+| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `tests/` | tests of the measurement code |
+| `doc/` | review record (`design_review.rst`) and design notes (`design_notes.rst`) |

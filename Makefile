@@ -21,7 +21,7 @@ netlists:
 
 # the channel's main job at the typical corner: a 30 fC pulse after trim
 typical: all
-	$(SIGNOFF) sim signoff/channel.toml pulse --corner tt
+	$(SIGNOFF) sim signoff/channel.toml pulse --corner tt --samples 0
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -24,6 +24,8 @@ def main():
 
     session.report({"trim_code": trim["code"], "inl_pct": measure.inl_pct(charges, peaks),
                     "fullscale_v": peaks[-1]})
+    for charge, peak in zip(charges[1:], peaks[1:]):
+        session.report({"charge_fc": charge * 1e15, "peak_v": peak})
     return 0
 
 

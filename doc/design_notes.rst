@@ -36,9 +36,10 @@ own bias, so the operating point is the one the chip reaches.
 The plan set the preamplifier crossover near 4 MHz with Cz taken as no load on
 ``pre``. Above 330 kHz Cz passes ``pre`` to the 60 kohm termination gA, so
 ``pre`` sees a resistive load and the crossover falls to 1.2 MHz at tt with
-77 to 107 degrees of margin over 0 to 30 fC (scratch loop deck with ideal bias
-sources). ``pre`` therefore settles with about 130 ns, which the shaper's trim
-absorbs.
+77 to 107 degrees of margin over 0 to 30 fC (a loop deck on the preamplifier
+and pole-zero network with ideal bias sources, run outside CI). With the
+whole channel the loop bench gives 98 to 117 degrees over the three corners.
+``pre`` therefore settles with about 130 ns, which the shaper's trim absorbs.
 
 1.4 Shared supply in the loop-gain bench
 ----------------------------------------
@@ -74,7 +75,8 @@ The first channel run showed 7.5% undershoot although the shaper alone gave
 their gates into vpz, which came from a 180 kohm divider with a few pF. The
 divider handed the charge back as a slow tail at ``pz``. A 20 pF MIM on vpz
 and a divider at 4 uA hold the kick near 2 mV, and the undershoot fell to
-0.5% at tt (scratch channel deck ``chan.sp``).
+0.5% at tt (a 12 us transient of the channel at code 8, run outside CI).
+The whole run gives 0.59% at tt and 0.89% at ff_hot (``undershoot``).
 
 1.8 Temperature lost at every reset
 -----------------------------------
@@ -121,5 +123,5 @@ remaining fault is listed in ``signoff/pending``.
 ==================
 
 One whole-channel transient of 12 us with a 4 ns step takes 7 s at tt on one
-thread (scratch deck ``chan.sp``). A whole ``signoff run`` of the channel
-configuration takes about 4 minutes on 8 cores.
+thread, timed outside CI. A whole ``signoff run`` of the channel
+configuration takes about 5 minutes on 8 cores.

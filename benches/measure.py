@@ -172,6 +172,28 @@ def enc_electrons(frequency, density, gain):
     return math.sqrt(total) / gain
 
 
+def with_input_current_noise(output, referred, current_psd):
+    """Output noise density with a white current noise added at the input.
+
+    output is the output density in V/sqrt(Hz) and referred the same noise
+    referred to the input current source in A/sqrt(Hz), both from one .noise
+    run, so their ratio is the transfer from the input to the output.
+    current_psd is the added noise in A^2/Hz, for example 2qI of the detector
+    leakage, which an ideal current source does not make."""
+    output = numpy.asarray(output, dtype=float)
+    referred = numpy.asarray(referred, dtype=float)
+    if output.ndim != 1 or output.shape != referred.shape or output.size < 8:
+        raise MeasureError("output and referred noise must be equal 1-D vectors of 8 points or more")
+    if not (numpy.all(numpy.isfinite(output)) and numpy.all(numpy.isfinite(referred))):
+        raise MeasureError("noise vector holds nan or inf")
+    if numpy.any(output < 0) or numpy.any(referred <= 0):
+        raise MeasureError("noise densities must be positive")
+    if not (math.isfinite(current_psd) and current_psd >= 0):
+        raise MeasureError("added current noise must be a non-negative number")
+    transfer = output / referred
+    return numpy.sqrt(output * output + current_psd * transfer * transfer)
+
+
 def gain_per_electron(amplitude, charge):
     if not (charge > 0 and amplitude > 0):
         raise MeasureError("charge and amplitude must be positive")

@@ -201,6 +201,39 @@ def test_enc_garbled_input_fails():
         measure.enc_electrons(frequency[:5], density[:5], per_electron)
 
 
+def test_input_current_noise_adds_in_power():
+    # output density 3 units, transfer 2 V/A, added 4 A^2/Hz: sqrt(9 + 16) = 5
+    output = numpy.full(16, 3.0)
+    referred = numpy.full(16, 1.5)
+    assert measure.with_input_current_noise(output, referred, 4.0) == pytest.approx(numpy.full(16, 5.0))
+    assert measure.with_input_current_noise(output, referred, 0.0) == pytest.approx(output)
+
+
+def test_leakage_shot_noise_through_the_transfer_gives_89_electrons():
+    # silent devices, so the whole ENC is the detector's 2qI at 1 nA
+    frequency, shot_density, per_electron = crrc2_noise(3.2e-28)
+    transfer = shot_density / math.sqrt(3.2e-28)
+    output = 1e-6 * shot_density
+    referred = output / transfer
+    density = measure.with_input_current_noise(output, referred, 3.2e-28)
+    assert measure.enc_electrons(frequency, density, per_electron) == pytest.approx(89.3, rel=0.01)
+
+
+def test_input_current_noise_garbled_input_fails():
+    output = numpy.full(16, 3.0)
+    referred = numpy.full(16, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.with_input_current_noise(output, referred[:8], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.with_input_current_noise(output, numpy.zeros(16), 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.with_input_current_noise(output, referred, -1.0)
+    broken = output.copy()
+    broken[3] = numpy.nan
+    with pytest.raises(measure.MeasureError):
+        measure.with_input_current_noise(broken, referred, 1.0)
+
+
 def test_gain_per_electron():
     assert measure.gain_per_electron(0.48, 30e-15) == pytest.approx(0.48 / 187245, rel=1e-4)
     with pytest.raises(measure.MeasureError):

@@ -66,6 +66,7 @@ xmcp   pre   vbpc  ld    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=
 
 * mirror references
 xdn    ibn   ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xdp    ibp   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * sink gate filter
 * The 33:1 sink mirror would multiply the bias core's noise into the input
@@ -89,7 +90,7 @@ xcs4   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * enable timer and filter bypass
 * The timer capacitor is held empty in power-down and charges from a 1:240
 * copy of the load reference, so it starts only once the bias runs and takes
-* about 8 us from there. Until it crosses the inverter's threshold `in` stays
+* about 9 us from there at tt. Until it crosses the inverter's threshold `in` stays
 * tied and the bypass shorts the filter, so the sinks settle with the bias
 * and the filter then holds a settled level.
 xbyp   ibn   fast  sg    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -98,7 +99,6 @@ xtr    tmr   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.
 xtc    tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xtip   fast  tmr   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtin   fast  tmr   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdp    ibp   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * cascode gate references, one unit each
 * Long diodes at the cascodes' current, so the folding node sits near 0.3 V

@@ -34,6 +34,7 @@ SHIFT_SEGMENT_L = 85
 
 # keep-alive
 KEEP_UNITS = 8
+INREST_SINKS = 6
 KEEP_SEGMENTS = 29
 KEEP_SEGMENT_L = 100
 
@@ -209,8 +210,8 @@ out()
 out("* low-current input replica, tie level of in and pre in power-down")
 out("* It runs below the input device's density, so it sits about 0.1 V above `in`.")
 pfet("ikr", "inrest", "inrest", "vdd", 1, 0.5)
-nfet("iks1", "inrest", "vnk", "vss", 1, 4)
-nfet("iks2", "inrest", "vnk", "vss", 1, 4)
+for index in range(INREST_SINKS):
+    nfet(f"iks{index + 1}", "inrest", "vnk", "vss", 1, 4)
 out()
 out("* Mc replica on the input replica")
 out("* In power-down nothing sinks its current, so vcas rises to the supply and")

@@ -90,9 +90,9 @@ xcs4   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * enable timer and filter bypass
 * The timer capacitor is held empty in power-down and charges from a 1:240
 * copy of the load reference, so it starts only once the bias runs and takes
-* about 9 us from there at tt. Until it crosses the inverter's threshold `in` stays
-* tied and the bypass shorts the filter, so the sinks settle with the bias
-* and the filter then holds a settled level.
+* about 9 us from there at tt. Until it crosses the inverter's threshold
+* `in` stays tied and the bypass shorts the filter, so the sinks settle with
+* the bias and the filter then holds a settled level.
 xbyp   ibn   fast  sg    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtp    tmr   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtr    tmr   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -111,13 +111,36 @@ With the input tie released at pd falling, Mf drained ``in`` while the bias
 and vgf were still starting (vgf overshoots to about 1.6 V at tt), and
 ``in`` ended 20 mV below its rest level with ``pre`` pinned high. Only the
 1 nA leakage could refill it, which is the failure of case 2 of the second
-review. The tie is now held until the enable timer runs out, about 8 us after
-the bias starts. That brings tt within a few percent, but the hold itself
-lets Mf and the 20 Mz copies carry microamperes, which pulls ``pz`` far below
-vpz, and at ss_cold ``pz`` has not recovered 20 us after enable. Holding the
-input stage and its cascodes off for the same time was tried and was worse
-at tt, because ``pre`` then fell to ground at turn-on and Mf overshot. The
-remaining fault is listed in ``signoff/pending``.
+review (34% at tt, ``signoff sim`` wakeup bench). The attempts since then
+are listed below with the wakeup bench's error at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Attempt
+     - Wake-up error
+   * - Tie held until an enable timer runs out, timer charged by a pfet
+       with its gate on pd
+     - 2.6%, 47.5%, 0.02% (whole run)
+   * - Input stage and both cascodes also held off until the timer
+     - worse at tt: ``pre`` fell to ground at turn-on and Mf overshot
+   * - Mc's gate cut off until the timer, so the Mz copies cannot pull pz
+     - no change at ss_cold (51%): ``pre`` itself couples the drop into pz
+       through Cz
+   * - Tie made weak (about 2 Mohm) so the loop draws little through it
+     - worse: the tie can no longer hold ``in`` while vgf starts
+   * - Strong tie held until a timer charged from the load reference, tie
+       level from an input replica at three times the keep-alive current
+     - 1.4%, 48%, 0.16% (kept)
+
+At ss_cold the tie sits about 40 mV above the rest level of ``in``. While it
+holds, the loop sinks the tie's current through Mf by lowering ``pre`` to
+about 0.34 V, Cz couples that drop into pz, and pz falls below the input
+range of the gA pairs, which then cannot pull it back before the pulse at
+20 us. The tie level has to track the rest level of ``in`` more closely, or
+``pre`` has to be held near its rest level until the loop takes over. The
+row stays listed in ``signoff/pending``.
 
 2. Simulation time
 ==================

@@ -140,9 +140,9 @@ shortest simulation that shows it.
        input released at enable, Mf drained ``in`` below its rest level
        while vgf was still starting. The folding node is now held low in
        power-down, ``in`` is tied a little above its rest level and the tie
-       is held until an enable timer runs out. The wake-up error is 2.6% at
-       tt, 0.02% at ff_hot and 47.5% at ss_cold, and the wake-up run with
-       mismatch (own row ``spec:wakeup_mismatch``) reaches 3.4%. Still open
+       is held until an enable timer runs out. The wake-up error is 1.4% at
+       tt, 0.16% at ff_hot and 48% at ss_cold, and the wake-up run with
+       mismatch (own row ``spec:wakeup_mismatch``) reaches 2.5%. Still open
        and listed.
    * - 3
      - The peaking-time rows test each end of the trim range only at the

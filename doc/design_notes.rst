@@ -94,7 +94,7 @@ The first ENC run gave 22 mV rms at the output, about 7800 e-. The folding
 sink mirrors the bias current 33 times, so the constant-gm core's noise
 appeared at the input device's drain as about 32 nV/sqrt(Hz) referred to the
 gate, twenty times the input device's own. The sink gates now sit behind
-about 1 Mohm and 20 pF, and the ENC is 890 e- at tt. An enable timer shorts
+about 1 Mohm and 20 pF, and the ENC is 890 e- at tt from the devices alone. An enable timer shorts
 the filter for the first microseconds after enable so the sinks still settle
 with the bias.
 
@@ -102,7 +102,10 @@ with the bias.
 ---------------------------------------------
 
 ``.noise`` aborted with no useful message until the input source named in
-the analysis, the leakage source, carried an AC value.
+the analysis, the leakage source, carried an AC value. That source is ideal
+and silent, so the bench adds the detector's 2qI through the transfer that
+the same run gives (input-referred against output noise). It raises the ENC
+from 890 to 892 e- at tt.
 
 1.11 Wake-up: `in` drained below its rest level
 -----------------------------------------------

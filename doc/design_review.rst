@@ -129,7 +129,7 @@ shortest simulation that shows it.
        alone give about 530 e-.
      - Held for the plan. The integrators were scaled to units of 2 and 4
        pairs with 9.6 pF and 19 pF, and the output stage is inside the same
-       .noise run. The channel gives 890 e- at tt and 925 e- at
+       .noise run. The channel gives 892 e- at tt and 927 e- at
        ss_cold (``enc``). The noise is now spread over the folding sinks,
        gA, the integrators and the output stage. Still open and listed.
    * - 2

@@ -94,9 +94,9 @@ The first ENC run gave 22 mV rms at the output, about 7800 e-. The folding
 sink mirrors the bias current 33 times, so the constant-gm core's noise
 appeared at the input device's drain as about 32 nV/sqrt(Hz) referred to the
 gate, twenty times the input device's own. The sink gates now sit behind
-about 1 Mohm and 20 pF, and the ENC is 890 e- at tt from the devices alone. An enable timer shorts
-the filter for the first microseconds after enable so the sinks still settle
-with the bias.
+about 1 Mohm and 20 pF, and the ENC from the devices alone is 890 e- at tt.
+An enable timer shorts the filter for the first microseconds after enable,
+so the sinks still settle with the bias.
 
 1.10 The noise analysis and its input source
 ---------------------------------------------

@@ -145,6 +145,19 @@ range of the gA pairs, which then cannot pull it back before the pulse at
 ``pre`` has to be held near its rest level until the loop takes over. The
 row stays listed in ``signoff/pending``.
 
+1.12 Linearity at the fast corner
+---------------------------------
+
+The INL is 0.98% at tt and 1.37% at ff_hot. At ff_hot ``pz`` swings 48 mV for
+30 fC and the gA pairs compress, so from 3 to 30 fC the gain per fC rises
+1.9% at ``pz`` and another 3.5% at int1 (linearity deck at ff_hot, run
+outside CI). A unit of twice the length would double the overdrive at the
+same gm. The kit has no nfet_01v8 bin at W/L 0.45/40, and two 0.45/20
+devices in series moved the constant-gm point into moderate inversion, where
+the shaper slowed to 1.39 us at code 8 and the output at ff_hot collapsed
+(``signoff sim`` peaking at tt and linearity at ff_hot). That attempt was
+reverted and the row is listed.
+
 2. Simulation time
 ==================
 

@@ -20,7 +20,7 @@ MIRROR_W = 10
 MIRROR_L = 2
 
 # outputs, in core units
-IBS_SHARE = 1.0
+IBS_SHARE = 1.2
 IBN_UNITS = 13
 IBP_UNITS = 13
 TAIL_UNITS = 8
@@ -135,8 +135,8 @@ nfet("sui", "vp", "su", "vss", 0.42, 1)
 out()
 
 ruled("Output currents")
-out("* ibs, one core branch")
-pfet("sp", "ibs", "vp", "vdd", MIRROR_W * IBS_SHARE, MIRROR_L, "the shaper unit current, which centres the trim range")
+out("* ibs, 1.2 core branches")
+pfet("sp", "ibs", "vp", "vdd", MIRROR_W * IBS_SHARE, MIRROR_L, "puts both process ends inside the trim range")
 out()
 out(f"* ibn, {IBN_UNITS} core branches")
 for index in range(IBN_UNITS):

@@ -5,6 +5,9 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from netlist import Netlist  # noqa: E402
+
 # shaper unit device
 # An nfet_01v8 of W/L 0.42/20 has no ss operating point in the kit, so the
 # unit is 0.45/20, as in the shaper.
@@ -45,50 +48,19 @@ VPZ_SEGMENT_L = 25
 VPZ_CAPS = 4
 VPZ_CAP_SIDE = 50
 
-lines = []
-
-
-def out(text=""):
-    lines.append(text)
-
-
-def num(value):
-    return f"{value:.4g}"
-
-
-def mos(kind, name, drain, gate, source, body, width, length, note="", fingers=1):
-    area = num(0.29 * width)
-    perimeter = num(2 * (width + 0.29))
-    text = (f"x{name:<8} {drain:<7} {gate:<7} {source:<7} {body:<4} sky130_fd_pr__{kind} "
-            f"w={num(width)} l={num(length)}")
-    if fingers > 1:
-        text += f" nf={fingers}"
-    text += f" ad={area} as={area} pd={perimeter} ps={perimeter}"
-    out(text + (f"  $ {note}" if note else ""))
+netlist = Netlist(column=7, digits=4)
+out = netlist.out
+num = netlist.num
+resistor_chain = netlist.resistor_chain
+ruled = netlist.ruled
 
 
 def nfet(name, drain, gate, source, width, length, note="", fingers=1):
-    mos("nfet_01v8", name, drain, gate, source, "vss", width, length, note, fingers)
+    netlist.mos("nfet_01v8", name, drain, gate, source, "vss", width, length, fingers, note)
 
 
 def pfet(name, drain, gate, source, width, length, note="", kind="pfet_01v8"):
-    mos(kind, name, drain, gate, source, "vdd", width, length, note)
-
-
-def resistor_chain(name, top, bottom, count, length, note=""):
-    nodes = [top] + [f"{name}{index}" for index in range(1, count)] + [bottom]
-    for index in range(count):
-        text = (f"x{name}{index + 1:<6} {nodes[index]:<7} {nodes[index + 1]:<7} vss  "
-                f"sky130_fd_pr__res_high_po_0p35 l={num(length)}")
-        out(text + (f"  $ {note}" if note and index == 0 else ""))
-
-
-def ruled(title, gap=True):
-    out("* " + "-" * 78)
-    out(f"* {title}")
-    out("* " + "-" * 78)
-    if gap:
-        out()
+    netlist.mos(kind, name, drain, gate, source, "vdd", width, length, 1, note)
 
 
 ruled("bias.spice   constant-gm bias and channel references", gap=False)
@@ -229,5 +201,4 @@ out("* pre tie in power-down")
 nfet("tie", "pre", "pd", "inrest", 0.42, 0.5)
 out(".ends bias")
 
-target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[2] / "cells" / "bias.spice"
-target.write_text("\n".join(lines) + "\n")
+netlist.write("bias")

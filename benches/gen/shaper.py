@@ -5,6 +5,9 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from netlist import Netlist  # noqa: E402
+
 # unit pair
 # The unit is 0.45 um wide because the ss model of the 0.42/20 nfet gives a
 # singular matrix at zero bias, and the operating point then fails at 0 C.
@@ -39,26 +42,12 @@ SIDE_REF = 30
 MILLER_CAP = 16
 ZERO_L = 40
 
-lines = []
-
-
-def out(text=""):
-    lines.append(text)
-
-
-def num(value):
-    return f"{value:.6g}"
-
-
-def mos(kind, name, drain, gate, source, body, width, length, fingers=1, note=""):
-    area = num(0.29 * width)
-    perimeter = num(2 * (width + 0.29))
-    text = (f"x{name:<8} {drain:<6} {gate:<6} {source:<6} {body:<4} sky130_fd_pr__{kind} "
-            f"w={num(width)} l={num(length)}")
-    if fingers > 1:
-        text += f" nf={fingers}"
-    text += f" ad={area} as={area} pd={perimeter} ps={perimeter}"
-    out(text + (f"  $ {note}" if note else ""))
+netlist = Netlist(column=6, digits=6)
+out = netlist.out
+num = netlist.num
+mos = netlist.mos
+mim = netlist.mim
+resistor_chain = netlist.resistor_chain
 
 
 def nfet(name, drain, gate, source, width, length, fingers=1, note=""):
@@ -71,17 +60,6 @@ def pfet(name, drain, gate, source, width, length, fingers=1, note=""):
 
 def plvt(name, drain, gate, source, width, length, fingers=1, note=""):
     mos("pfet_01v8_lvt", name, drain, gate, source, "vdd", width, length, fingers, note)
-
-
-def mim(name, top, bottom, side):
-    out(f"x{name:<8} {top:<6} {bottom:<6} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
-
-
-def resistor_chain(name, start, end, segments, length):
-    nodes = [start] + [f"{name}{k}" for k in range(1, segments)] + [end]
-    for k in range(segments):
-        out(f"x{name}{k + 1:<5} {nodes[k]:<6} {nodes[k + 1]:<6} vss  "
-            f"sky130_fd_pr__res_high_po_0p35 l={length}")
 
 
 def pair_group(prefix, label, plus, minus, output, mirror, tail_gate, units):
@@ -106,10 +84,7 @@ def trimmed_transconductor(title, prefix, plus, minus, output, width):
 
 
 def section(title):
-    out("* " + "-" * 78)
-    out(f"* {title}")
-    out("* " + "-" * 78)
-    out()
+    netlist.ruled(title)
 
 
 out("* " + "-" * 78)
@@ -217,5 +192,4 @@ for node in ("out1", "out2", "sum"):
     out(f"cw{node:<6} {node:<6} vss 30f")
 out(".ends shaper_core")
 
-target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[2] / "cells" / "shaper.spice"
-target.write_text("\n".join(lines) + "\n")
+netlist.write("shaper")

@@ -18,13 +18,19 @@ class MeasureError(ValueError):
     pass
 
 
+def _pair(first, second, names):
+    """Two equal 1-D float vectors of 8 points or more, all finite."""
+    first = numpy.asarray(first, dtype=float)
+    second = numpy.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < 8:
+        raise MeasureError("%s must be equal 1-D vectors of 8 points or more" % names)
+    if not (numpy.all(numpy.isfinite(first)) and numpy.all(numpy.isfinite(second))):
+        raise MeasureError("%s hold nan or inf" % names)
+    return first, second
+
+
 def _vectors(time, value):
-    time = numpy.asarray(time, dtype=float)
-    value = numpy.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 8:
-        raise MeasureError("time and value must be equal 1-D vectors of 8 points or more")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
-        raise MeasureError("vector holds nan or inf")
+    time, value = _pair(time, value, "time and value")
     if numpy.any(numpy.diff(time) <= 0):
         raise MeasureError("time does not increase")
     return time, value
@@ -155,12 +161,7 @@ def enc_electrons(frequency, density, gain):
     density is the output noise spectral density in V/sqrt(Hz) over
     frequency, gain the output peak per electron of input charge in volts.
     The density is squared and integrated by the trapezoid rule."""
-    frequency = numpy.asarray(frequency, dtype=float)
-    density = numpy.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 8:
-        raise MeasureError("frequency and density must be equal 1-D vectors of 8 points or more")
-    if not (numpy.all(numpy.isfinite(frequency)) and numpy.all(numpy.isfinite(density))):
-        raise MeasureError("noise vector holds nan or inf")
+    frequency, density = _pair(frequency, density, "frequency and density")
     if numpy.any(numpy.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasureError("frequency must be positive and increase")
     if numpy.any(density < 0):
@@ -180,12 +181,7 @@ def with_input_current_noise(output, referred, current_psd):
     run, so their ratio is the transfer from the input to the output.
     current_psd is the added noise in A^2/Hz, for example 2qI of the detector
     leakage, which an ideal current source does not make."""
-    output = numpy.asarray(output, dtype=float)
-    referred = numpy.asarray(referred, dtype=float)
-    if output.ndim != 1 or output.shape != referred.shape or output.size < 8:
-        raise MeasureError("output and referred noise must be equal 1-D vectors of 8 points or more")
-    if not (numpy.all(numpy.isfinite(output)) and numpy.all(numpy.isfinite(referred))):
-        raise MeasureError("noise vector holds nan or inf")
+    output, referred = _pair(output, referred, "output and referred noise")
     if numpy.any(output < 0) or numpy.any(referred <= 0):
         raise MeasureError("noise densities must be positive")
     if not (math.isfinite(current_psd) and current_psd >= 0):

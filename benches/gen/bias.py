@@ -157,7 +157,7 @@ out("* divider alone would hand that charge back to pz as a slow tail. Twenty")
 out("* picofarads hold the kick under 2 mV and filter the divider noise below the")
 out("* shaper passband.")
 for index in range(VPZ_CAPS):
-    out(f"xcz{index + 1:<6} vpz     vss     sky130_fd_pr__cap_mim_m3_1 w=VPZ_CAP_SIDE l=VPZ_CAP_SIDE".replace("VPZ_CAP_SIDE", str(VPZ_CAP_SIDE)))
+    netlist.mim(f"cz{index + 1}", "vpz", "vss", VPZ_CAP_SIDE)
 out()
 
 ruled("Keep-alive reference")
@@ -173,7 +173,7 @@ out("* keep-alive start-up")
 out("* The capacitor kicks the reference on a supply ramp. Once the main core")
 out("* runs it also pulls suk up, so a reference that missed the ramp starts")
 out("* at the first enable.")
-out("xksc      vdd     suk     sky130_fd_pr__cap_mim_m3_1 w=10 l=10")
+netlist.mim("ksc", "vdd", "suk", 10)
 pfet("ksp", "suk", "vp", "vdd", 1, 8)
 for index in range(KEEP_UNITS):
     nfet(f"ksk{index + 1}", "suk", "vnk", "vss", 1, 4)

@@ -158,6 +158,17 @@ the shaper slowed to 1.39 us at code 8 and the output at ff_hot collapsed
 (``signoff sim`` peaking at tt and linearity at ff_hot). That attempt was
 reverted and the row is listed.
 
+1.13 Trim range at the slow corner
+----------------------------------
+
+With ibs at one core branch the slow corner needed more than code 15 and
+peaked at 1.072 us at ss_cold. The output stage and the preamplifier's rise
+add about 0.3 us that the code does not scale, so the 20 + code units span
+only 1.47 in peaking time, not 1.75. ibs is now 1.2 core branches. The
+trimmed peaking time is 0.986 us at tt (code 8), 1.034 us at ss_cold (code
+15) and 1.019 us at ff_hot (code 0) in the whole run, so both ends of the
+code range are in use and nothing is left for a wider spread.
+
 2. Simulation time
 ==================
 

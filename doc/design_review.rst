@@ -129,7 +129,7 @@ shortest simulation that shows it.
        alone give about 530 e-.
      - Held for the plan. The integrators were scaled to units of 2 and 4
        pairs with 9.6 pF and 19 pF, and the output stage is inside the same
-       .noise run. The channel gives 892 e- at tt and 927 e- at
+       .noise run. The channel gives 889 e- at tt and 934 e- at
        ss_cold (``enc``). The noise is now spread over the folding sinks,
        gA, the integrators and the output stage. Still open and listed.
    * - 2
@@ -140,14 +140,18 @@ shortest simulation that shows it.
        input released at enable, Mf drained ``in`` below its rest level
        while vgf was still starting. The folding node is now held low in
        power-down, ``in`` is tied a little above its rest level and the tie
-       is held until an enable timer runs out. The wake-up error is 1.4% at
-       tt, 0.16% at ff_hot and 48% at ss_cold, and the wake-up run with
-       mismatch (own row ``spec:wakeup_mismatch``) reaches 2.5%. Still open
+       is held until an enable timer runs out. The wake-up error is 1.05% at
+       tt and 0.53% at ff_hot, at ss_cold the output has not recovered by
+       the pulse, and the wake-up run with mismatch (own row
+       ``spec:wakeup_mismatch``) reaches 2.5%. Still open
        and listed.
    * - 3
      - The peaking-time rows test each end of the trim range only at the
        temperature where the drift hides a shortfall.
      - Held. The peaking bench holds the chosen code and reports the
        peaking time at 0 and 70 C at every process corner, judged by the own
-       row ``spec:peaking_time_held``. It shows the shortfall at ss_cold
-       (1.132 us at 70 C), which is listed with the range fix still to do.
+       row ``spec:peaking_time_held``. With the shaper current raised so
+       that both process ends fall inside the code range, the trimmed rows
+       hold at every corner (0.986 to 1.034 us), but the held row shows
+       1.101 us at ss_cold and 70 C, where the slow corner already uses the
+       last code. That row is listed.

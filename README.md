@@ -31,24 +31,24 @@ is from an extracted layout. The worst corner is given.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| ENC (`enc`) | at most 600 e- | 927 e- | ss_cold (892 at tt) | not met, pending |
-| ENC stretch (`enc_stretch`) | at most 350 e- | 927 e- | ss_cold | stretch, not met |
-| Peaking time after trim (`peaking_time`) | 0.95 to 1.05 us | 1.072 us | ss_cold, code 15 | not met, pending |
-| Peaking time after trim, mismatch (`peaking_time_mismatch`) | 0.95 to 1.05 us | 0.991 to 1.002 us | tt, 10 samples | met |
-| Peaking time at code 8, before trim (`peaking_time_untrimmed`) | reported | 0.885 to 1.206 us | ff_hot to ss_cold | reported |
-| Peaking time held at 0 and 70 C (`peaking_time_held`, own row) | 0.95 to 1.05 us | 1.132 us | ss_cold at 70 C | not met, pending |
-| Full scale at 30 fC, typical (`function_tt`) | 0.15 to 1.0 V | 0.545 V | tt | met |
-| Full scale at 30 fC (`function`) | 0.12 to 1.0 V | 0.426 to 0.649 V | ss_cold to ff_hot | met |
-| Pole-zero undershoot at 30 fC (`undershoot`) | at most 2 % | 0.89 % | ff_hot | met |
+| ENC (`enc`) | at most 600 e- | 934 e- | ss_cold (889 at tt) | not met, pending |
+| ENC stretch (`enc_stretch`) | at most 350 e- | 934 e- | ss_cold | stretch, not met |
+| Peaking time after trim (`peaking_time`) | 0.95 to 1.05 us | 0.986 to 1.034 us | tt to ss_cold | met |
+| Peaking time after trim, mismatch (`peaking_time_mismatch`) | 0.95 to 1.05 us | 0.986 to 1.000 us | tt, 10 samples | met |
+| Peaking time at code 8, before trim (`peaking_time_untrimmed`) | reported | 0.846 to 1.161 us | ff_hot to ss_cold | reported |
+| Peaking time held at 0 and 70 C (`peaking_time_held`, own row) | 0.95 to 1.05 us | 1.101 us | ss_cold at 70 C | not met, pending |
+| Full scale at 30 fC, typical (`function_tt`) | 0.15 to 1.0 V | 0.564 V | tt | met |
+| Full scale at 30 fC (`function`) | 0.12 to 1.0 V | 0.407 to 0.672 V | ss_cold to ff_hot | met |
+| Pole-zero undershoot at 30 fC (`undershoot`) | at most 2 % | 0.88 % | ff_hot | met |
 | Undershoot, mismatch (`undershoot_mismatch`) | at most 2 % | 0.80 % | tt, 10 samples | met |
-| INL, 0 to 30 fC (`inl`) | at most 1 % | 1.37 % | ff_hot (0.98 at tt) | not met, pending |
-| Active power (`active_power`) | at most 1.2 mW | 0.915 mW | tt | met |
+| INL, 0 to 30 fC (`inl`) | at most 1 % | 1.42 % | ff_hot (1.02 at tt) | not met, pending |
+| Active power (`active_power`) | at most 1.2 mW | 0.952 mW | tt | met |
 | Power-down current (`powerdown_current`) | at most 1 uA | 0.43 uA | ff_hot | met |
-| Wake-up error at 20 us (`wakeup`) | at most 1 % | 48.3 % | ss_cold (1.4 at tt, 0.16 at ff_hot) | not met, pending |
+| Wake-up error at 20 us (`wakeup`) | at most 1 % | no peak found | ss_cold (1.05 at tt, 0.53 at ff_hot) | not met, pending |
 | Wake-up error, mismatch (`wakeup_mismatch`, own row) | at most 1 % | 2.5 % | tt, 10 samples | not met, pending |
-| Preamplifier phase margin, 0 to 30 fC (`preamp_phase_margin`) | at least 55 deg | 97.7 deg | ss_cold | met |
+| Preamplifier phase margin, 0 to 30 fC (`preamp_phase_margin`) | at least 55 deg | 97.1 deg | ss_cold | met |
 | Shaper loop phase margin (`shaper_phase_margin`) | at least 55 deg | 83.2 deg | ff_hot | met |
-| Bias start-up (`bias_startup`) | at most 10 us | 4.61 us | ss_cold | met |
+| Bias start-up (`bias_startup`) | at most 10 us | 4.62 us | ss_cold | met |
 | Model against transistors (`model_agreement`) | at most 3 % | not run | | no model yet, pending |
 
 Rows that are not met stand in `signoff/pending` with their reason.

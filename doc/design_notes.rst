@@ -174,4 +174,5 @@ code range are in use and nothing is left for a wider spread.
 
 One whole-channel transient of 12 us with a 4 ns step takes 7 s at tt on one
 thread, timed outside CI. A whole ``signoff run`` of the channel
-configuration takes about 4 minutes on 8 cores (229 s for the whole of `.ci/run` on a clean clone).
+configuration takes about 4 minutes on 8 cores, and the whole of ``.ci/run``
+took 229 s on a clean clone.

@@ -10,7 +10,11 @@ Channel design notes
 =====================
 
 Each failure met while the channel was brought up is kept here with its cause
-and fix. Figures name the deck or bench that produced them.
+and fix. Figures name the deck or bench that produced them. Every figure is
+from the schematic netlists, none from an extracted layout or the model. The
+whole run is ``signoff run signoff/channel.toml`` of 2026-12-23, whose
+figures the README gives. Figures from ``signoff sim`` or from decks run
+outside CI were taken on the design as it stood at that step.
 
 1.1 PMOS cascode reference out of range
 ---------------------------------------
@@ -19,7 +23,8 @@ The first preamplifier fed its PMOS cascode gate from a pfet_01v8 diode of
 W/L 1/4 at 10 uA. That device needs far more than the supply to carry its
 current, so the cascode gate sat at 0.06 V and the load cascode ran in triode.
 The diode is now W/L 2.5/2, which puts the gate at 0.32 V and leaves 0.30 V
-across the load (operating point at tt with ideal bias sources).
+across the load (operating point at tt with ideal bias sources, run outside
+CI).
 
 1.2 Loop-gain bench settled in a latched state
 ----------------------------------------------
@@ -38,7 +43,7 @@ The plan set the preamplifier crossover near 4 MHz with Cz taken as no load on
 ``pre`` sees a resistive load and the crossover falls to 1.2 MHz at tt with
 77 to 107 degrees of margin over 0 to 30 fC (a loop deck on the preamplifier
 and pole-zero network with ideal bias sources, run outside CI). With the
-whole channel the loop bench gives 98 to 117 degrees over the three corners.
+whole channel the whole run gives 97 to 117 degrees over the three corners.
 ``pre`` therefore settles with about 130 ns, which the shaper's trim absorbs.
 
 1.4 Shared supply in the loop-gain bench
@@ -62,8 +67,9 @@ shaper and constant-gm unit is 0.45/20 in both generators.
 
 Merging the shaper's unit pairs into multi-finger devices (one group for the
 20 fixed units and one for each trim bit) cut a whole-channel transient from
-85 s to 7 s at tt with the same pulse (0.524 V and 1.000 us in the shaper
-fixture either way). The pfet_01v8_lvt loads then failed to find a model,
+85 s to 7 s at tt with the same pulse (0.524 V and 1.000 us either way, in a
+shaper fixture driven by a 75 mV step through 8 pF at ``pz``, run outside
+CI). The pfet_01v8_lvt loads then failed to find a model,
 because w/nf rounds just below the 0.42 um bin edge. The load finger is drawn
 at 0.4201 um.
 
@@ -76,7 +82,7 @@ their gates into vpz, which came from a 180 kohm divider with a few pF. The
 divider handed the charge back as a slow tail at ``pz``. A 20 pF MIM on vpz
 and a divider at 4 uA hold the kick near 2 mV, and the undershoot fell to
 0.5% at tt (a 12 us transient of the channel at code 8, run outside CI).
-The whole run gives 0.59% at tt and 0.89% at ff_hot (``undershoot``).
+The whole run gives 0.60% at tt and 0.88% at ff_hot (``undershoot``).
 
 1.8 Temperature lost at every reset
 -----------------------------------
@@ -85,16 +91,21 @@ The bench scripts set the temperature with ``option temp`` and then issued
 ``reset`` for the next code. ``reset`` restores the deck's ``.temp``, so the
 peaking times at 0 and 70 C were those at 27 C. The temperature is now set
 after every reset, and the held code shows a drift of -1.8% at 0 C and +3.4%
-at 70 C at tt.
+at 70 C at tt (``signoff sim`` peaking bench, ibs at one core branch).
 
 1.9 Bias current noise in the folding sink
 ------------------------------------------
 
-The first ENC run gave 22 mV rms at the output, about 7800 e-. The folding
+The first ENC run gave 22 mV rms at the output, about 7800 e- (the enc deck
+at tt, run outside CI). The folding
 sink mirrors the bias current 33 times, so the constant-gm core's noise
 appeared at the input device's drain as about 32 nV/sqrt(Hz) referred to the
 gate, twenty times the input device's own. The sink gates now sit behind
-about 1 Mohm and 20 pF, and the ENC from the devices alone is 890 e- at tt.
+about 1 Mohm and 20 pF, and the ENC from the devices alone is 890 e- at tt
+(``signoff sim`` enc bench). A breakdown by device of that run, made outside
+CI, puts a fifth of the noise power in the folding sinks themselves and the
+rest in the input device, gA, the integrators, the output stage and the bias
+lines.
 An enable timer shorts the filter for the first microseconds after enable,
 so the sinks still settle with the bias.
 
@@ -105,7 +116,8 @@ so the sinks still settle with the bias.
 the analysis, the leakage source, carried an AC value. That source is ideal
 and silent, so the bench adds the detector's 2qI through the transfer that
 the same run gives (input-referred against output noise). It raises the ENC
-from 890 to 892 e- at tt.
+from 890 to 892 e- at tt (``signoff sim`` enc bench). The whole run gives
+889 e- at tt and 934 e- at ss_cold.
 
 1.11 Wake-up: `in` drained below its rest level
 -----------------------------------------------
@@ -115,7 +127,9 @@ and vgf were still starting (vgf overshoots to about 1.6 V at tt), and
 ``in`` ended 20 mV below its rest level with ``pre`` pinned high. Only the
 1 nA leakage could refill it, which is the failure of case 2 of the second
 review (34% at tt, ``signoff sim`` wakeup bench). The attempts since then
-are listed below with the wakeup bench's error at tt, ss_cold and ff_hot.
+are listed below with the wakeup bench's error at tt, ss_cold and ff_hot,
+from ``signoff sim`` unless a whole run is named. The attempts described in
+words were judged on a wake-up deck at tt and ss_cold run outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +139,7 @@ are listed below with the wakeup bench's error at tt, ss_cold and ff_hot.
      - Wake-up error
    * - Tie held until an enable timer runs out, timer charged by a pfet
        with its gate on pd
-     - 2.6%, 47.5%, 0.02% (whole run)
+     - 2.6%, 47.5%, 0.02% (an earlier whole run)
    * - Input stage and both cascodes also held off until the timer
      - worse at tt: ``pre`` fell to ground at turn-on and Mf overshot
    * - Mc's gate cut off until the timer, so the Mz copies cannot pull pz
@@ -135,7 +149,8 @@ are listed below with the wakeup bench's error at tt, ss_cold and ff_hot.
      - worse: the tie can no longer hold ``in`` while vgf starts
    * - Strong tie held until a timer charged from the load reference, tie
        level from an input replica at three times the keep-alive current
-     - 1.4%, 48%, 0.16% (kept)
+     - 1.4%, 48%, 0.16% (kept); 1.05%, no peak found at ss_cold, 0.53% in
+       the whole run, after ibs was raised
 
 At ss_cold the tie sits about 40 mV above the rest level of ``in``. While it
 holds, the loop sinks the tie's current through Mf by lowering ``pre`` to
@@ -148,7 +163,7 @@ row stays listed in ``signoff/pending``.
 1.12 Linearity at the fast corner
 ---------------------------------
 
-The INL is 0.98% at tt and 1.37% at ff_hot. At ff_hot ``pz`` swings 48 mV for
+The INL is 1.02% at tt and 1.42% at ff_hot in the whole run. At ff_hot ``pz`` swings 48 mV for
 30 fC and the gA pairs compress, so from 3 to 30 fC the gain per fC rises
 1.9% at ``pz`` and another 3.5% at int1 (linearity deck at ff_hot, run
 outside CI). A unit of twice the length would double the overdrive at the

@@ -114,7 +114,9 @@ it. Rows of ``signoff/channel.toml`` are named as ``bench.figure`` and
 ===============================
 
 Three further cases were raised against the plan. Each was checked by the
-shortest simulation that shows it.
+shortest simulation that shows it. The figures below are from the whole run
+of ``signoff run signoff/channel.toml`` of 2026-12-23 on the schematic
+netlists.
 
 .. list-table::
    :header-rows: 1

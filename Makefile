@@ -4,6 +4,7 @@
 PYTHON  ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED := $(patsubst %.py,%,$(filter-out cells/netlist.py,$(wildcard cells/*.py)))
 
 .PHONY: all netlists typical signoff test pending ci clean
 
@@ -12,11 +13,11 @@ all: netlists
 # generated netlists are rebuilt and must equal the committed ones
 netlists:
 	@mkdir -p build/netlists
-	@for generator in $(wildcard benches/gen/*.py); do \
-	    cell=$$(basename $$generator .py); \
-	    $(PYTHON) $$generator build/netlists/$$cell.spice || exit 1; \
-	    cmp -s build/netlists/$$cell.spice cells/$$cell.spice || \
-	        { echo "cells/$$cell.spice differs from $$generator"; exit 1; }; \
+	@for cell in $(GENERATED); do \
+	    name=$$(basename $$cell); \
+	    $(PYTHON) $$cell.py build/netlists/$$name.spice || exit 1; \
+	    cmp -s build/netlists/$$name.spice $$cell.spice || \
+	        { echo "$$cell.spice differs from $$cell.py"; exit 1; }; \
 	done; echo "generated netlists match"
 
 # the channel's main job at the typical corner: a 30 fC pulse after trim

@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+HERE = Path(__file__).resolve().parent
 
 
 class Netlist:
@@ -54,5 +54,5 @@ class Netlist:
 
     def write(self, cell):
         """Write to the path given on the command line, else to cells/."""
-        target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "cells" / f"{cell}.spice"
+        target = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE / f"{cell}.spice"
         target.write_text("\n".join(self.lines) + "\n")

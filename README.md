@@ -70,8 +70,8 @@ Other targets: `make signoff`, `make test` and `make pending`.
 
 | Path | Contents |
 |---|---|
-| `cells/` | preamp, pzc, shaper and bias subcircuits, and the top level `channel.spice` |
-| `benches/` | ngspice decks, bench scripts and the measurement code; `benches/gen/` writes the regular netlists of the shaper and the bias |
+| `cells/` | preamp, pzc, shaper and bias subcircuits, the top level `channel.spice`, and beside them the scripts that write the regular netlists (`bias.py`, `shaper.py`, with `netlist.py`) |
+| `benches/` | ngspice decks, bench scripts and the measurement code |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | tests of the measurement code |
 | `doc/` | review record (`design_review.rst`) and design notes (`design_notes.rst`) |

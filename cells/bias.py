@@ -19,7 +19,7 @@ MIRROR_W = 10
 MIRROR_L = 2
 
 # outputs, in core units
-IBS_SHARE = 1.2
+IBS_SHARE = 1.1
 IBN_UNITS = 13
 IBP_UNITS = 13
 TAIL_UNITS = 8
@@ -28,7 +28,7 @@ SINK_L = 2
 
 # replicas
 INPUT_W = 8
-SHIFT_SEGMENTS = 5
+SHIFT_SEGMENTS = 8
 SHIFT_SEGMENT_L = 85
 
 # keep-alive
@@ -103,7 +103,7 @@ nfet("sui", "vp", "su", "vss", 0.42, 1)
 out()
 
 ruled("Output currents")
-out("* ibs, 1.2 core branches")
+out(f"* ibs, {IBS_SHARE} core branches")
 pfet("sp", "ibs", "vp", "vdd", MIRROR_W * IBS_SHARE, MIRROR_L, "puts both process ends inside the trim range")
 out()
 out(f"* ibn, {IBN_UNITS} core branches")
@@ -123,14 +123,14 @@ ruled("Feedback gate reference")
 out("* input replica, the input device's density when ibn is on target")
 pfet("inr", "inrep", "inrep", "vdd", INPUT_W, 0.5, "finger width near the input device's")
 out()
-out("* level shift to pre, 0.17 V plus the replica's extra Vgs")
-resistor_chain("rs", "inrep", "srep", SHIFT_SEGMENTS, SHIFT_SEGMENT_L, "0.28 V at tt")
+out("* level shift to pre, 0.3 V plus the replica's extra Vgs")
+resistor_chain("rs", "inrep", "srep", SHIFT_SEGMENTS, SHIFT_SEGMENT_L, "0.45 V at tt")
 nfet("srk", "srep", "vnr", "vss", SINK_W, SINK_L)
 out()
 out("* Mf replica at an eighth of a core branch")
 out("* It runs near 100 nA, not 1 nA, so its gate settles within microseconds.")
 pfet("mrp", "vgr", "vp", "vdd", MIRROR_W, MIRROR_L * 8)
-nfet("mr", "vgr", "vgr", "srep", 5, 20, "same device as Mf")
+nfet("mr", "vgr", "vgr", "srep", 2, 8, "same device as Mf")
 out()
 out("* vgf buffer")
 for index in range(TAIL_UNITS):

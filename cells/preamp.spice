@@ -36,36 +36,70 @@ xm1l   fold  in    src   vdd  sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=12 ad=43.5 
 * Folded branch
 * ------------------------------------------------------------------------------
 
-* folding sink, 33 units of the ibn diode, gates on the filtered node sg
-* Long and at about 0.2 V overdrive, so its gm stays well under the input
-* device's and adds little series noise.
-xms1   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms2   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms3   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms4   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms5   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms6   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms7   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms8   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms9   fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms10  fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
-xms11  fold  sg    vss   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+* folding sink, eleven units of three ibn diodes, gates on the filtered node sg
+xms1   fold  sg    sd1   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms2   fold  sg    sd2   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms3   fold  sg    sd3   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms4   fold  sg    sd4   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms5   fold  sg    sd5   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms6   fold  sg    sd6   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms7   fold  sg    sd7   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms8   fold  sg    sd8   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms9   fold  sg    sd9   vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms10  fold  sg    sd10  vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+xms11  fold  sg    sd11  vss  sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=2.2 as=2.2 pd=12 ps=12
+
+* sink degeneration, 8.4 kohm a unit, 0.25 V at 30 uA
+* The resistor's 4kT/R sets the sink's noise floor, and gm Rs near 3 divides
+* the devices' own thermal and flicker current by about four.
+xrd1   sd1   vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
+xrd2   sd2   vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
+xrd3   sd3   vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
+xrd4   sd4   vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
+xrd5   sd5   vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
+xrd6   sd6   vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
+xrd7   sd7   vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
+xrd8   sd8   vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
+xrd9   sd9   vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
+xrd10  sd10  vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
+xrd11  sd11  vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
 
 * folding cascode, 30 uA
-xmcn   pre   vbnc  fold  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24
+xmcn   x     vbnc  fold  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24
 
 * load, three units of the ibp diode, and its cascode
 xml1   ld    ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xml2   ld    ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xml3   ld    ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcp   pre   vbpc  ld    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24
+xmcp   x     vbpc  ld    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24
+
+* compensation at x, 2 pF, crossover near 3.5 MHz with the strip
+xcc    x     vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ------------------------------------------------------------------------------
+* Output follower
+* ------------------------------------------------------------------------------
+
+* lvt follower, 40 uA
+* Low threshold so that x stays near 0.95 V at ss_cold with pre 0.3 V below in.
+xmfo   vdd   x     pre   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=24 ps=24
+
+* follower sink, four units of its own reference diode
+* Not degenerated, because pre falls to about 0.25 V at 30 fC and ss_cold.
+xmfs1  pre   fsr   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmfs2  pre   fsr   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmfs3  pre   fsr   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmfs4  pre   fsr   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xfsp   fsr   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xfsn   fsr   fsr   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
 
 * mirror references
-xdn    ibn   ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xdn    ibn   ibn   dn    vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xrdn   dn    vss   vss  sky130_fd_pr__res_high_po_0p35 l=22
 xdp    ibp   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * sink gate filter
@@ -103,10 +137,12 @@ xtin   fast  tmr   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12
 * cascode gate references, one unit each
 * Long diodes at the cascodes' current, so the folding node sits near 0.3 V
 * and the load keeps about 0.3 V across it.
-xbn1   vbpc  ibn   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xbn1   vbpc  ibn   bn1   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xrbn1  bn1   vss   vss  sky130_fd_pr__res_high_po_0p35 l=22
 xbp2   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xbp1   vbnc  ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xbn2   vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn2   vbnc  vbnc  bn2   vss  sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbn2  bn2   vss   vss  sky130_fd_pr__res_high_po_0p35 l=13  $ lifts fold above the sink degeneration
 
 * power-down clamps
 * The input tie holds `in` a little above its active level while the channel
@@ -116,6 +152,7 @@ xbn2   vbnc  vbnc  vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 p
 * drained below its rest level by Mf while the bias was still starting.
 xmti   in    fast  inrest vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpf   fold  pd    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpx   x     pd    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xmpn   ibn   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp   ibp   pdb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -124,20 +161,17 @@ xmpp   ibp   pdb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * Feedback and load
 * ------------------------------------------------------------------------------
 
-* feedback transistor Mf
-* W L of 100 um2 keeps its threshold mismatch against the pole-zero copies
-* near 0.4 mV. It carries the leakage in weak inversion.
-xmf    fb    vgf   pre   vss  sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* feedback transistor Mf, weak inversion at the leakage
+* Kept at 16 um2. A saturated Mf of 100 um2 has a drain-source
+* transcapacitance that took about 100 fF off Cf and loaded vgf with its gate.
+xmf    fb    vgf   pre   vss  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feedback capacitor Cf, 400 fF, top plate on the input
 xcf    fb    pre   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* load capacitor Cl, 3.6 pF, sets the crossover
-xcl1   pre   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcl2   pre   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
 * estimated wire loads
 cw_in    in    vss  50f
 cw_fold  fold  vss  80f
+cw_x     x     vss  30f
 cw_src   src   vss  60f
 .ends preamp

@@ -17,7 +17,9 @@ LOAD_L = 4
 ALWAYS_ON = 20
 TRIM_BITS = 4
 
-# integrators and output transconductor
+# termination, integrators and output transconductor
+# gA follows Cz, so the CR time constant Cz/gA stays near 0.5 us.
+WIDTH_TERMINATION = 3
 WIDTH_1 = 2
 WIDTH_2 = 4
 UNITS_OUT = 128
@@ -119,7 +121,7 @@ section("Termination and integrators")
 out("* The unit loads are lvt pfets of 0.42/4, so the mirror pole stays above 4 MHz")
 out("* and the mirror node sits near vpz at tt.")
 out()
-trimmed_transconductor("termination gA", "ga", "vpz", "pz", "pz", 1)
+trimmed_transconductor("termination gA", "ga", "vpz", "pz", "pz", WIDTH_TERMINATION)
 trimmed_transconductor("first integrator", "ia", "pz", "out1", "out1", WIDTH_1)
 out("* first integrator capacitor")
 for k in range(CAPS_1):

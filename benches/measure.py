@@ -190,6 +190,17 @@ def with_input_current_noise(output, referred, current_psd):
     return numpy.sqrt(output * output + current_psd * transfer * transfer)
 
 
+def input_noise_density(output, referred, current_psd):
+    """Output density in V/sqrt(Hz) of a white current noise at the input
+    alone, the part that with_input_current_noise adds."""
+    output, referred = _pair(output, referred, "output and referred noise")
+    if numpy.any(output < 0) or numpy.any(referred <= 0):
+        raise MeasureError("noise densities must be positive")
+    if not (math.isfinite(current_psd) and current_psd >= 0):
+        raise MeasureError("added current noise must be a non-negative number")
+    return math.sqrt(current_psd) * output / referred
+
+
 def gain_per_electron(amplitude, charge):
     if not (charge > 0 and amplitude > 0):
         raise MeasureError("charge and amplitude must be positive")

@@ -65,6 +65,9 @@ class Session:
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck",
                      "set norefvalue", "unset interactive"):
             self.command(line)
@@ -112,6 +115,27 @@ class Session:
         if not vec.realdata or vec.length <= 0:
             raise SimulationError("vector %s is empty or complex" % name)
         return numpy.ctypeslib.as_array(vec.realdata, shape=(vec.length,)).copy()
+
+    def plot(self):
+        name = self.lib.ngSpice_CurPlot()
+        if not name:
+            raise SimulationError("no current plot")
+        return name.decode()
+
+    def vector_names(self, plot=None):
+        """Names of every vector in plot, the current one by default."""
+        plot = plot or self.plot()
+        names = self.lib.ngSpice_AllVecs(plot.encode())
+        if not names:
+            raise SimulationError("no plot %s" % plot)
+        found = []
+        index = 0
+        while names[index]:
+            found.append(names[index].decode())
+            index += 1
+        if not found:
+            raise SimulationError("plot %s holds no vectors" % plot)
+        return found
 
     def complex_vector(self, name):
         info = self.lib.ngGet_Vec_Info(name.encode())

@@ -209,6 +209,19 @@ def test_input_current_noise_adds_in_power():
     assert measure.with_input_current_noise(output, referred, 0.0) == pytest.approx(output)
 
 
+def test_input_noise_density_is_the_added_part():
+    output = numpy.full(16, 3.0)
+    referred = numpy.full(16, 1.5)
+    added = measure.input_noise_density(output, referred, 4.0)
+    assert added == pytest.approx(numpy.full(16, 4.0))
+    total = measure.with_input_current_noise(output, referred, 4.0)
+    assert total ** 2 == pytest.approx(output ** 2 + added ** 2)
+    with pytest.raises(measure.MeasureError):
+        measure.input_noise_density(output, numpy.zeros(16), 4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.input_noise_density(output, referred, float("nan"))
+
+
 def test_leakage_shot_noise_through_the_transfer_gives_89_electrons():
     # silent devices, so the whole ENC is the detector's 2qI at 1 nA
     frequency, shot_density, per_electron = crrc2_noise(3.2e-28)

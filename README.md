@@ -62,6 +62,7 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 | Command | What it does |
 |---|---|
 | `make typical` | the channel's main job at the typical corner: a 30 fC pulse after trim, through `signoff sim` |
+| `make noise CORNER=tt` | the enc bench at one corner (tt, ss_cold or ff_hot) through `signoff sim`, then its noise in electrons by block and by device, split into thermal, flicker and shot, also left in the run folder as `noise_breakdown.txt` |
 | `.ci/run` | what CI runs: installs what it needs, rebuilds the generated netlists, runs `signoff run` on every configuration in `signoff/`, the own tests, and prints `signoff/pending` and its run time |
 
 Other targets: `make signoff`, `make test` and `make pending`.

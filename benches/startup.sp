@@ -11,7 +11,14 @@ rsupply supply vdd 0.5
 vpd pdsource 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0)
 rpd pdsource pd 1k
 
-xbias pd pdb ibn ibp ibs vgf vcas vpz pre inrest vdd 0 bias
+* preset and wake-up hold as the preamplifier's timers give them, ending 6 us
+* and 10 us after enable
+vpreset presetsource 0 pwl(0 0 10u {vdd} 46u {vdd} 46.01u 0)
+rpreset presetsource preset 1k
+vhold holdsource 0 pwl(0 0 10u {vdd} 50u {vdd} 50.01u 0)
+rhold holdsource hold 1k
+
+xbias pd pdb preset hold ibn ibp ibs vgf vcas vpz inrest vnk vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -33,19 +40,20 @@ xload_ibs6 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 a
 xload_ibs7 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 xload_ibs8 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
+* gates of the shaper tails on ibs, about 8100 um2 of gate
+cload_ibs ibs_load 0 48p
+
 * gate, cascode and common-mode loads with their wires
 cload_vgf  vgf  0 10.06p
 cload_vcas vcas 0 40f
 cload_vpz  vpz  0 3p
 cload_inrest inrest 0 20f
 
-* preamplifier output, Cl and Cz, held near its rest level by the loop
-cload_pre pre 0 12p
-rload_pre pre pre_rest 100meg
-vpre_rest pre_rest 0 {vdd/2 - 0.2}
+* keep-alive reference, loaded by the gate filters' bias
+cload_vnk vnk 0 100f
 
 .control
-save i(vsense_ibn) i(vsense_ibs) v(vgf)
+save i(vsense_ibn) i(vsense_ibs) v(vgf) v(vdd)
 
 * The trapezoidal rule rings on the sense currents of the diode loads, so the
 * runs use Gear integration.
@@ -53,6 +61,8 @@ option method=gear
 
 * case A, supply ramp with pd high, then pd falling at 40 us
 tran 10n 80u 0 20n
+let supply_final = v(vdd)[length(time) - 1]
+set supply_volts = "$&supply_final"
 let start = 40.005u
 let final_ibn = i(vsense_ibn)[length(time) - 1]
 let final_ibs = i(vsense_ibs)[length(time) - 1]
@@ -66,6 +76,8 @@ destroy all
 
 * case B, supply ramp with pd low, from 90 % of the supply
 alter @vpd[pwl] = [ 0 0 80u 0 ]
+alter @vpreset[pwl] = [ 0 0 9u $supply_volts 15u $supply_volts 15.01u 0 ]
+alter @vhold[pwl] = [ 0 0 9u $supply_volts 19u $supply_volts 19.01u 0 ]
 tran 10n 60u 0 20n
 let start = 9u
 let final_ibn = i(vsense_ibn)[length(time) - 1]

@@ -13,10 +13,10 @@ xcore in in out pd trim0 trim1 trim2 trim3 vdd vss channel_core
 .subckt channel_core in fb out pd trim0 trim1 trim2 trim3 vdd vss
 
 * blocks
-xpreamp  in  fb  pre  vgf  inrest pd  pdb  ibn  ibp  vdd  vss  preamp
-xpzc     pre pz  vgf  vcas vss                          pzc
+xpreamp  in  fb  pre  vgf  inrest preset hold holdb pd  pdb  ibn  ibp  vnk vdd  vss  preamp
+xpzc     pre pz  vgf  vcas holdb vss                    pzc
 xshaper  pz  out vpz  pd   pdb ibs  trim0 trim1 trim2 trim3 vdd vss shaper
-xbias    pd  pdb ibn  ibp  ibs vgf  vcas  vpz   pre   inrest vdd  vss  bias
+xbias    pd  pdb preset hold ibn  ibp  ibs vgf  vcas  vpz   inrest vnk vdd  vss  bias
 
 * estimated wire loads between the blocks, metal 2 and 3 at 0.1 to 0.2 fF/um
 cwire_pre   pre   vss  40f
@@ -25,6 +25,10 @@ cwire_vgf   vgf   vss  60f
 cwire_vcas  vcas  vss  20f
 cwire_vpz   vpz   vss  20f
 cwire_inrest inrest vss 30f
+cwire_hold  hold  vss  30f
+cwire_preset preset vss 20f
+cwire_holdb holdb vss 40f
+cwire_vnk   vnk   vss  30f
 cwire_ibn   ibn   vss  20f
 cwire_ibp   ibp   vss  20f
 cwire_ibs   ibs   vss  30f

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * The input gate is `in` and the feedback pair returns to `fb`. The channel
 * joins them; the loop-gain testbench opens the loop between them.
-.subckt preamp in fb pre vgf inrest pd pdb ibn ibp vdd vss
+.subckt preamp in fb pre vgf inrest preset hold holdb pd pdb ibn ibp vnk vdd vss
 
 * ------------------------------------------------------------------------------
 * Input device
@@ -65,12 +65,12 @@ xrd10  sd10  vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
 xrd11  sd11  vss   vss  sky130_fd_pr__res_high_po_0p35 l=7
 
 * folding cascode, 30 uA
-xmcn   x     vbnc  fold  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24
+xmcn   x     vbncf fold  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24
 
 * load, three units of the ibp diode, and its cascode
-xml1   ld    ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xml2   ld    ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xml3   ld    ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xml1   ld    lg    vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xml2   ld    lg    vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xml3   ld    lg    vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xmcp   x     vbpc  ld    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24
 
 * compensation at x, 2 pF, crossover near 3.5 MHz with the strip
@@ -102,41 +102,35 @@ xdn    ibn   ibn   dn    vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd
 xrdn   dn    vss   vss  sky130_fd_pr__res_high_po_0p35 l=22
 xdp    ibp   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* sink gate filter
-* The 33:1 sink mirror would multiply the bias core's noise into the input
-* device's drain. About 1 Mohm and 20 pF take it below the shaper passband.
-xrs1   ibn   rs1   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrs2   rs1   rs2   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrs3   rs2   rs3   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrs4   rs3   rs4   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrs5   rs4   rs5   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrs6   rs5   rs6   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrs7   rs6   rs7   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrs8   rs7   rs8   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrs9   rs8   rs9   vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrs10  rs9   rs10  vss  sky130_fd_pr__res_high_po_0p35 l=100
-xrs11  rs10  sg    vss  sky130_fd_pr__res_high_po_0p35 l=100
+* sink gate filter, about 1 Gohm into 10 pF
+* The degenerated 33:1 sink would copy the bias core's noise into the input
+* device's drain with its full ratio. The filter is bypassed while the preset
+* holds, so the sinks settle with the bias.
+xsgf   ibn   sg    preset vnk vdd vss gate_filter
 xcs1   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcs2   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcs3   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcs4   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* enable timer and filter bypass
-* The timer capacitor is held empty in power-down and charges from a 1:240
-* copy of the load reference, so it starts only once the bias runs and takes
-* about 9 us from there at tt. Until it crosses the inverter's threshold
-* `in` stays tied and the bypass shorts the filter, so the sinks settle with
-* the bias and the filter then holds a settled level.
-xbyp   ibn   fast  sg    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp    tmr   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtr    tmr   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtc    tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xtip   fast  tmr   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtin   fast  tmr   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* load gate filter, 1.2 Mohm into 10 pF
+* The load gate sits too low for the pseudo-resistor. With a ratio of three
+* the poly resistor's own noise stays small.
+xrl1   ibp   rl1   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrl2   rl1   rl2   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrl3   rl2   rl3   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrl4   rl3   rl4   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrl5   rl4   rl5   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrl6   rl5   rl6   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrl7   rl6   rl7   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrl8   rl7   rl8   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrl9   rl8   rl9   vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrl10  rl9   rl10  vss  sky130_fd_pr__res_high_po_0p35 l=100
+xrl11  rl10  lg    vss  sky130_fd_pr__res_high_po_0p35 l=100
+xcl1   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcl2   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xlbp   ibp   preset lg    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gate references, one unit each
-* Long diodes at the cascodes' current, so the folding node sits near 0.3 V
-* and the load keeps about 0.3 V across it.
+* Long diodes at the cascodes' current. The nmos reference is lifted by
+* its resistor, so fold stays above the sink degeneration.
 xbn1   vbpc  ibn   bn1   vss  sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xrbn1  bn1   vss   vss  sky130_fd_pr__res_high_po_0p35 l=22
 xbp2   vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -144,16 +138,60 @@ xbp1   vbnc  ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=
 xbn2   vbnc  vbnc  bn2   vss  sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrbn2  bn2   vss   vss  sky130_fd_pr__res_high_po_0p35 l=13  $ lifts fold above the sink degeneration
 
-* power-down clamps
-* The input tie holds `in` a little above its active level while the channel
-* sleeps and until the enable timer has run out, so the leakage has a path and
-* the charge left on `in` at release is an excess that Mf removes fast, never
-* a deficit that only the leakage fills. Released at pd falling, `in` was
-* drained below its rest level by Mf while the bias was still starting.
-xmti   in    fast  inrest vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpf   fold  pd    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpx   x     pd    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nmos cascode gate filter
+* fold is a high-impedance node now, so noise on the cascode gate reaches the
+* input device's drain capacitance and the input.
+xcgf   vbnc  vbncf preset vnk vdd vss gate_filter
+xccf   vbncf vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
+* ------------------------------------------------------------------------------
+* Wake-up
+* ------------------------------------------------------------------------------
+
+* enable timers
+* Both capacitors are held empty in power-down and charge from copies of the
+* load reference, so they start only once the bias runs. The preset ends
+* near 6 us at tt and the hold on the pole-zero cascode 1.7 times later.
+xtp    timer ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtr    timer pd    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtc    timer vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xtip   preset timer vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtin   preset timer vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xhp    tmh   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhr    tmh   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhc    tmh   vss   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xhip   hold  tmh   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhin   hold  tmh   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhbp   holdb hold  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhbn   holdb hold  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* preset clamps
+* In power-down and until the preset ends, `in` is tied a little above its
+* rest level while pre and vgf are clamped to ground, so Mf and its copies are
+* off and only the leakage flows through the tie. At release Cf carries a
+* large excess, which Mf removes within microseconds as vgf comes up. A
+* deficit would have to be filled by the 1 nA leakage alone.
+xmti   in    preset inrest vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtp   pre   preset vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtg   vgf   preset vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* settling current into `in` between the preset and the end of the hold
+* Whatever state the release leaves, 300 nA into `in` makes Mf carry it, so a
+* deficit is filled within about 2 us and pre settles about 150 mV below its
+* rest. When the hold ends the current stops and pre comes up from the fast
+* side of Mf, while the pole-zero cascode switch closes.
+xmii   ii1   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmis   ii2   preset ii1  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmih   in    holdb ii2   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* follower held off while the preset holds
+* The load pulls x to the supply while the sinks start, and the follower would
+* then lift pre and pz far above the tie.
+xmpx   x     preset vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down clamps
+xmpf   fold  pd    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpn   ibn   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp   ibp   pdb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

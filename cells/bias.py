@@ -19,7 +19,7 @@ MIRROR_W = 10
 MIRROR_L = 2
 
 # outputs, in core units
-IBS_SHARE = 1.1
+IBS_SHARE = 1.6
 IBS_BOOST = 3
 IBN_UNITS = 13
 IBP_UNITS = 13
@@ -220,11 +220,6 @@ out("* Mc is simply on.")
 pfet("kcs", "vcas", "vpk", "vdd", 1, 4)
 nfet("kcr", "vcas", "vcas", "inrep", 4, 2, "same device as Mc")
 out()
-out("* vgf hold in power-down")
-out("* The low-threshold diode drops about vdd - vgf at the keep-alive current,")
-out("* so vgf stays within about 0.1 V below its on level while the buffer is off.")
-pfet("khd", "vgfb", "vgfb", "vdd", 0.42, 10, "", "pfet_01v8_lvt")
-nfet("khs", "vgfb", "vnk", "vss", 1, 4)
 out()
 out(".ends bias")
 

@@ -184,7 +184,135 @@ trimmed peaking time is 0.986 us at tt (code 8), 1.034 us at ss_cold (code
 15) and 1.019 us at ff_hot (code 0) in the whole run, so both ends of the
 code range are in use and nothing is left for a wider spread.
 
-2. Simulation time
+1.14 Revision 2 of the preamplifier: headroom
+---------------------------------------------
+
+The first cut of revision 2 kept the level shift of the first circuit, so
+``pre`` rested only 0.17 V below ``in``. With the lvt follower between the
+high-impedance node ``x`` and ``pre``, ``x`` then sat at 1.39 V at tt and
+1.63 V at ff_hot, 0.11 V and 0.06 V below the load node, so the PMOS cascode
+ran in triode. The folding node sat at 0.33 V with 0.22 V across the sink
+degeneration, which left the sinks 0.1 V. The level shift to ``pre`` is now
+0.45 V of res_high_po (about 0.3 V below ``in`` at rest), and the NMOS cascode
+reference carries 15 kohm under its diode. ``x`` rests at 0.99, 1.20 and
+1.40 V and the folding node at 0.41, 0.48 and 0.61 V at ss_cold, tt and
+ff_hot (an operating-point deck of the channel run outside CI, not
+committed).
+
+1.15 Drain-source transcapacitance of Mf
+----------------------------------------
+
+With the follower in place a 30 fC charge moved ``pre`` by 98 mV at tt,
+although Cf measured 400 fF in the kit's model on its own. An AC run of the
+transimpedance from ``in`` to ``pre`` showed an effective feedback capacitance
+of 296 fF between 100 kHz and 1 MHz. The model of the saturated Mf of 100 um2
+has a drain-source transcapacitance that takes about 100 fF off Cf, and it
+grows with Mf's current over the pulse. At the same W/L and 4 um2 the
+effective Cf is 401 fF. Mf, its replica and the 60 pole-zero copies are now
+2/8 (16 um2). The step at ``pre`` is 68, 77 and 87 mV at ss_cold, tt and ff_hot
+with Cf's own corners (transient and AC decks run outside CI, not committed).
+The threshold mismatch against the copies rises to about 1.2 mV, and the
+undershoot with mismatch is 0.92% at worst (whole run of 563bacb).
+
+1.16 Crossover of the revised preamplifier
+------------------------------------------
+
+The first value of the compensation at ``x``, 5 pF, gave a crossover of 1.5 to
+2.3 MHz with 86 to 92 degrees, and ``pre`` reached only 57% of its step within
+100 ns at ss_cold. At 2 pF the crossover is 3.8 to 6.2 MHz with 75 to 78
+degrees over the corners and 0 to 30 fC, and ``pre`` is within 5% of its step
+after 100 ns (``loop`` bench through ``signoff sim``).
+
+1.17 Bias noise through the load mirror
+---------------------------------------
+
+With the degenerated sink and the follower, the ENC rose to 934 e- at tt. The
+breakdown put about 700 e- in the bias core. Placing 1 uF on one bias net at
+a time, outside CI, showed the path: with ``ibp`` quiet the total fell to
+738 e-. The PMOS load is a 3:1 copy of ``ibp``, which is a 13:1 copy of a
+0.77 uA diode. The sink gate, the NMOS cascode gate and vgf now sit behind a
+biased pfet pseudo-resistor of about 1 Gohm with a bypass for wake-up
+(``cells/gate_filter.spice``), and the load gate, which rests too low for that
+filter, behind 1.2 Mohm of res_high_po into 10 pF. The ENC at tt fell to
+634 e- (``make noise``).
+
+1.18 Shaper signal after the revision
+-------------------------------------
+
+The revision expected the shaper's share of the noise to fall because ``pz``
+now takes the whole step of ``pre``. It did not. ``pz`` steps by 57 mV at tt
+against 37 mV before, but it also decays faster, and the charge that the
+integrators see is N Q / gA, which the threefold Cz and gA leave unchanged.
+int1 and int2 swing 31 and 24 mV at 30 fC, as in the first circuit, and the
+shaper still gives about 550 e- at tt. Only the termination's share fell,
+from about 330 to 113 e-. The shaper's own revision has to bring its share
+down.
+
+1.19 Wake-up with a preset Cf
+-----------------------------
+
+Each attempt below was judged on a wake-up probe deck at tt, ss_cold and
+ff_hot run outside CI (not committed), with enable at 1 us and a 30 fC pulse
+at 21 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Attempt
+     - Result and cause
+   * - ``in`` tied to its low-current replica and ``pre`` to an Mf replica
+       at ten times Mf's density, both until a timer runs out
+     - While the sinks started, the load pulled ``x`` to the supply and the
+       follower lifted ``pre`` and ``pz`` by 0.4 V. ``x`` is now clamped
+       for the whole preset.
+   * - The same with ``pz`` held at vpz until a second timer runs out
+     - Cz dragged the weakly tied ``pre`` up to 1.33 V at tt, a deficit.
+   * - ``pre`` and vgf clamped to ground during the preset, so Mf and its
+       copies are off and the clamp sinks whatever Cz brings
+     - At release the loop stayed saturated low while Mf drained the excess
+       with several uA, and ``in`` undershot its rest by about 10 mV before
+       the loop recovered. A 300 nA settling current into ``in`` until the
+       second timer ends now refills any deficit within about 2 us.
+   * - Mc's source cut off until the second timer
+     - With ``zs`` floating the copies sat in triode, their gate capacitance
+       coupled ``pre`` into vgf, and vgf ran up 0.5 V once its filter
+       opened. The vgf filter now opens about 2 us after the hold ends.
+   * - The copies' drains taken to the supply during the hold instead
+     - The copies then sourced 18 uA into ``pre``, more than the follower's
+       sink. Reverted.
+   * - ibs boosted during the preset, with three times the current and
+       three times the diode units, and vgf's filter bypass made a
+       transmission gate
+     - ibs carries about 48 pF of shaper tail gates and would otherwise take
+       tens of microseconds. The pfet bypass alone did not conduct from
+       vgf's power-down level at ss_cold.
+
+The whole run of 563bacb gives a wake-up error of 0.56% at tt, 2.23% at
+ss_cold and 0.21% at ff_hot, and 0.46 to 1.19% over ten mismatch samples at
+tt. The preamplifier settles at every corner, with ``pre`` at its rest from
+below and ``in`` at its rest. What is left is in the shaper: its output stage
+saturates near ground during the preset and recovers only near 16 us, so at
+ss_cold the pulse at 21 us sits on a baseline that is still moving. Both rows
+stay listed.
+
+1.20 Start-up bench load on ibs
+-------------------------------
+
+The start-up bench loaded ibs with its 8 diode units only. In the channel
+ibs also drives about 8100 um2 of shaper tail gates. The bench now adds
+48 pF, and with the boost and the transmission-gate bypass the start-up is
+7.0 to 7.6 us at every corner (``startup`` bench through ``signoff sim``).
+
+1.21 Power-down current of the old vgf hold
+-------------------------------------------
+
+The lvt diode that held vgf near its on level in power-down moved to the
+buffer side of the new filter. With vgf clamped to ground in power-down it
+sat across the whole supply and drew 3.8 uA at ff_hot (whole run of
+563bacb). The preset clamp makes the hold unnecessary, and it was removed.
+
+3. Simulation time
 ==================
 
 One whole-channel transient of 12 us with a 4 ns step takes 7 s at tt on one

@@ -19,7 +19,7 @@ MIRROR_W = 10
 MIRROR_L = 2
 
 # outputs, in core units
-IBS_SHARE = 1.6
+IBS_SHARE = 1.1
 IBS_BOOST = 3
 IBN_UNITS = 13
 IBP_UNITS = 13

@@ -14,7 +14,7 @@ LOAD_W = 0.42
 # just below it, so the drawn finger is 0.4201 um.
 LOAD_FINGER = 0.4201
 LOAD_L = 4
-ALWAYS_ON = 12
+ALWAYS_ON = 16
 TRIM_BITS = 4
 
 # termination, integrators and output transconductor

@@ -157,3 +157,115 @@ netlists.
        hold at every corner (0.986 to 1.034 us), but the held row shows
        1.101 us at ss_cold and 70 C, where the slow corner already uses the
        last code. That row is listed.
+
+3. Findings on the first circuit
+================================
+
+The first circuit was measured by source and by waveform before revision 2
+of the plan. The table below holds each failing case with its severity, the
+fix and the run that covers it. Figures are from the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ENC 886 e- at tt and 934 e- at ss_cold, from the shaper, the folding
+       sinks, the sink-gate filter resistors and the bias core through the
+       mirrors.
+     - serious
+     - Degenerated folding sink, gigaohm filters on the sink gate, the NMOS
+       cascode gate and vgf, an RC filter on the load gate, N = 60. The
+       preamplifier and bias now give about 300 e- at tt. The shaper's
+       share, about 550 e-, is left to the shaper's revision, so the row
+       stays listed.
+     - ``enc`` at every corner, ``make noise``
+   * - C2
+     - Cz into the termination loaded the folded cascode, the loop gain in
+       band was near 6 and the charge stayed on ``in`` for 0.3 us.
+     - serious
+     - lvt follower between ``x`` and ``pre`` inside the loop, compensation
+       at ``x``. ``pre`` is within 5% of its step 100 ns after the charge,
+       and ``in`` moves 1.4 mV at 30 fC.
+     - ``loop`` at every corner, a 30 fC transient of ``in`` and ``pre``
+       (design notes 1.16)
+   * - C3
+     - The output stage's gain of 24 makes it the largest single noise
+       source.
+     - serious
+     - Left to the shaper's revision (gain in the integrators, output
+       stage gain of at most 4).
+     - ``make noise`` at every corner
+   * - C4
+     - Wake-up failed at ss_cold because the input tie's replica level was
+       40 mV off and the loop drove ``pz`` out of range through Mf and Cz.
+     - serious
+     - Preset of Cf with ``pre`` and vgf clamped, a settling current until
+       the hold ends, the pole-zero cascode switched in at the end of the
+       hold (design notes 1.19). The preamplifier now settles at every
+       corner. The shaper's output stage still recovers late at ss_cold,
+       so the rows stay listed.
+     - ``wakeup`` at every corner, own row ``wakeup_mismatch``
+   * - C5
+     - The peaking time rose 5% from 0 to 70 C and the slow corner used the
+       last code.
+     - serious
+     - The trim span was widened (12 + code units) so both process ends
+       fit with the faster preamplifier. The drift itself is left to the
+       shaper's revision.
+     - own row ``peaking_time_held``
+
+4. Findings on revision 2 of the plan
+=====================================
+
+Revision 2 was reviewed before it was built. The table below holds each
+finding and what the built circuit shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - An nfet_01v8 follower needs ``x`` near 1.25 V at ss_cold, where the
+       load runs in triode.
+     - serious
+     - nfet_01v8_lvt follower, degeneration on the folding sink only,
+       ``pre`` 0.3 V below ``in``. ``x`` rests at 0.99 V at ss_cold.
+     - ``loop`` at ss_cold, operating points in design notes 1.14
+   * - RV2
+     - Shorting Cf at wake-up leaves a deficit that only the leakage fills.
+     - serious
+     - Cf is preset to an excess and a settling current refills any
+       deficit before the hold ends.
+     - ``wakeup`` at every corner, own row ``wakeup_mismatch``
+   * - RV3
+     - Cf sized with the wrong exponent of Mf's current puts the doublet
+       near the crossover at 30 fC and 0 C.
+     - serious
+     - Cf stays at 400 fF, and Mf is kept at 16 um2 so its
+       transcapacitance does not lower Cf (design notes 1.15). The margin
+       is 75 degrees or more.
+     - ``loop`` at every corner, ``preamp_phase_margin``
+   * - RV4
+     - A capacitor alone does not filter a degenerated 33:1 mirror.
+     - serious
+     - Biased pfet pseudo-resistor of about 1 Gohm into 10 pF, bypassed
+       until the preset ends.
+     - ``enc`` at every corner, ``make noise``
+   * - RV5
+     - The budget lines for the sink and the termination were below their
+       physics.
+     - serious
+     - Lines corrected in the plan. Measured at tt: sink devices and their
+       resistors 140 e-, termination 113 e- at Cz of 24 pF.
+     - ``make noise`` at every corner

@@ -13,25 +13,34 @@ LOAD_W = 0.42
 # The kit's lvt bins start at a finger of exactly 0.42 um, and w/nf can round
 # just below it, so the drawn finger is 0.4201 um.
 LOAD_FINGER = 0.4201
-LOAD_L = 4
-ALWAYS_ON = 16
+LOAD_L_QUIET = 16
+LOAD_L_FAST = 4
+ALWAYS_ON = 15
 TRIM_BITS = 4
 
-# termination, integrators and output transconductor
-# gA follows Cz, so the CR time constant Cz/gA stays near 0.5 us.
-WIDTH_TERMINATION = 3
-WIDTH_1 = 2
-WIDTH_2 = 4
-UNITS_OUT = 128
-CAPS_1 = 8
-SIDE_1 = 24.2
-CAPS_2 = 16
-SIDE_2 = 24.2
+# termination and integrators
+# gA is two units wide, so Cz/gA (near 0.55 us) is the longest time constant.
+# The signal that int1 integrates is N Q / gA, so a smaller gA raises it while
+# the noise of gA falls as the square root of gA.
+WIDTH_TERMINATION = 2
+WIDTH_1 = 4
+WIDTH_2_INPUT = 6
+WIDTH_2_FEEDBACK = 2
+CAPS_1 = 16
+SIDE_1 = 20.3
+CAPS_2 = 8
+SIDE_2 = 20.3
+
+# output transconductor
+UNITS_OUT_TAIL = 96
+OUT_W = 3.5
+OUT_L = 8
+OUT_FINGERS = 8
 
 # output amplifier
 FEEDBACK_SEGMENTS = 5
-FEEDBACK_SEGMENT_L = 50
-FEEDBACK_CAP = 20
+FEEDBACK_SEGMENT_L = 34
+FEEDBACK_CAP = 24.2
 DIVIDER_TOP = 15
 DIVIDER_BOTTOM = 5
 DIVIDER_SEGMENT_L = 100
@@ -60,23 +69,24 @@ def plvt(name, drain, gate, source, width, length, fingers=1, note=""):
     mos("pfet_01v8_lvt", name, drain, gate, source, "vdd", width, length, fingers, note)
 
 
-def pair_group(prefix, label, plus, minus, output, mirror, tail_gate, units):
+def pair_group(prefix, label, plus, minus, output, mirror, tail_gate, units, load_l):
     """A group of unit pairs that share one tail gate, drawn as multi-finger
     devices, one finger for each unit."""
     tail = f"{prefix}t{label}"
     nfet(f"{prefix}a{label}", mirror, plus, tail, units * UNIT_W, UNIT_L, units)
     nfet(f"{prefix}b{label}", output, minus, tail, units * UNIT_W, UNIT_L, units)
     nfet(f"{prefix}s{label}", tail, tail_gate, "vss", 2 * units * UNIT_W, UNIT_L, 2 * units)
-    plvt(f"{prefix}p{label}", mirror, mirror, "vdd", units * LOAD_FINGER, LOAD_L, units)
-    plvt(f"{prefix}q{label}", output, mirror, "vdd", units * LOAD_FINGER, LOAD_L, units)
+    plvt(f"{prefix}p{label}", mirror, mirror, "vdd", units * LOAD_FINGER, load_l, units)
+    plvt(f"{prefix}q{label}", output, mirror, "vdd", units * LOAD_FINGER, load_l, units)
 
 
-def trimmed_transconductor(title, prefix, plus, minus, output, width):
+def trimmed_transconductor(title, prefix, plus, minus, output, width, load_l):
     out(f"* {title}, {ALWAYS_ON} + code units of {width} unit pair{'s' if width > 1 else ''}")
     mirror = f"{prefix}m"
-    pair_group(prefix, "0", plus, minus, output, mirror, "ibs", ALWAYS_ON * width)
+    pair_group(prefix, "0", plus, minus, output, mirror, "ibs", ALWAYS_ON * width, load_l)
     for bit in range(TRIM_BITS):
-        pair_group(prefix, f"b{bit}", plus, minus, output, mirror, f"tg{bit}", 2 ** bit * width)
+        pair_group(prefix, f"b{bit}", plus, minus, output, mirror, f"tg{bit}", 2 ** bit * width,
+                   load_l)
     pfet(f"{prefix}pu", mirror, "pdb", "vdd", UNIT_W, 1)
     out()
 
@@ -118,16 +128,25 @@ for bit in range(TRIM_BITS):
 out()
 
 section("Termination and integrators")
-out("* The unit loads are lvt pfets of 0.42/4, so the mirror pole stays above 4 MHz")
-out("* and the mirror node sits near vpz at tt.")
+out("* The loads of gA and int1 are lvt pfets of 0.42/16 in strong inversion, so")
+out("* their noise current is well below that of the pairs. The int2 loads stay at")
+out("* 0.42/4, because out2 rises toward vdd and needs their lower saturation voltage")
+out("* at ss_cold.")
 out()
-trimmed_transconductor("termination gA", "ga", "vpz", "pz", "pz", WIDTH_TERMINATION)
-trimmed_transconductor("first integrator", "ia", "pz", "out1", "out1", WIDTH_1)
+trimmed_transconductor("termination gA", "ga", "vpz", "pz", "pz", WIDTH_TERMINATION, LOAD_L_QUIET)
+trimmed_transconductor("first integrator", "ia", "pz", "out1", "out1", WIDTH_1, LOAD_L_QUIET)
 out("* first integrator capacitor")
 for k in range(CAPS_1):
     mim(f"c1{k + 1}", "out1", "vss", SIDE_1)
 out()
-trimmed_transconductor("second integrator", "ib", "out1", "out2", "out2", WIDTH_2)
+out("* int2 has a gain of three and inverts, so out2 rises while pz and out1 fall.")
+out("* The gate charge that its feedback pairs and the output pair couple into vpz")
+out("* then offsets that of gA and the int2 input. With every signal falling, vpz")
+out("* kicked by 5 to 7 mV and the undershoot exceeded 1 %.")
+trimmed_transconductor("second integrator input", "ib", "vpz", "out1", "out2", WIDTH_2_INPUT,
+                       LOAD_L_FAST)
+trimmed_transconductor("second integrator feedback", "ic", "vpz", "out2", "out2", WIDTH_2_FEEDBACK,
+                       LOAD_L_FAST)
 out("* second integrator capacitor")
 for k in range(CAPS_2):
     mim(f"c2{k + 1}", "out2", "vss", SIDE_2)
@@ -138,18 +157,21 @@ for node in ("pz", "out1", "out2"):
 out()
 
 section("Output stage")
-out("* output transconductor, fixed units, current into sum follows out2 - vpz")
-nfet("goa", "goa", "out2", "got", UNITS_OUT * UNIT_W, UNIT_L, UNITS_OUT)
-nfet("gob", "gob", "vpz", "got", UNITS_OUT * UNIT_W, UNIT_L, UNITS_OUT)
-nfet("gos", "got", "ibs", "vss", 2 * UNITS_OUT * UNIT_W, UNIT_L, 2 * UNITS_OUT)
+out("* output transconductor, current out of sum follows out2 - vpz")
+out("* The pair is not trimmed, so it is drawn short and narrow instead of from units.")
+out("* That keeps the gate load on out2 small, and its overdrive of 0.35 to 0.45 V")
+out("* takes the 0.1 V swing of out2 at under 1 % INL.")
+nfet("goa", "goa", "vpz", "got", OUT_W, OUT_L, OUT_FINGERS)
+nfet("gob", "gob", "out2", "got", OUT_W, OUT_L, OUT_FINGERS)
+nfet("gos", "got", "ibs", "vss", 2 * UNITS_OUT_TAIL * UNIT_W, UNIT_L, 2 * UNITS_OUT_TAIL)
 out()
 out("* output mirrors")
-plvt("gopa", "goa", "goa", "vdd", 8, 4, 4)
-plvt("goqa", "sum", "goa", "vdd", 8, 4, 4)
-plvt("gopb", "gob", "gob", "vdd", 8, 4, 4)
-plvt("goqb", "gon", "gob", "vdd", 8, 4, 4)
-nfet("gona", "gon", "gon", "vss", 4, 8, 2, note="sum sits near 0.45 V")
-nfet("gonb", "sum", "gon", "vss", 4, 8, 2)
+plvt("gopa", "goa", "goa", "vdd", 6, 4, 3)
+plvt("goqa", "sum", "goa", "vdd", 6, 4, 3)
+plvt("gopb", "gob", "gob", "vdd", 6, 4, 3)
+plvt("goqb", "gon", "gob", "vdd", 6, 4, 3)
+nfet("gona", "gon", "gon", "vss", 3, 8, note="sum sits near 0.45 V")
+nfet("gonb", "sum", "gon", "vss", 3, 8)
 pfet("gopua", "goa", "pdb", "vdd", UNIT_W, 1)
 pfet("gopub", "gob", "pdb", "vdd", UNIT_W, 1)
 out()
@@ -173,15 +195,17 @@ nfet("aa4", "aam", "aam", "vss", 2, 2, 2)
 nfet("aa5", "aao", "aam", "vss", 2, 2, 2)
 out()
 out("* amplifier second stage")
-pfet("ao1", "out", "abp", "vdd", 32, 4, 16)
-nfet("ao2", "out", "aao", "vss", 8, 2, 8, note="four times aa5 for zero systematic offset")
+out("* ao1 runs near 15 uA, so the current that Rf, Cf and the load draw at full")
+out("* scale does not slew the output.")
+pfet("ao1", "out", "abp", "vdd", 48, 4, 24)
+nfet("ao2", "out", "aao", "vss", 12, 2, 12)
 nfet("aopd", "out", "pd", "vss", UNIT_W, 0.5)
 resistor_chain("rz", "aao", "az", 1, ZERO_L)
 mim("cc", "az", "out", MILLER_CAP)
 out()
-out("* feedback network, gain set by gm of the output units times Rf")
-out("* Rf Cf is the fourth pole of the shaper (0.2 us), which limits the noise")
-out("* bandwidth of the output transconductor. The integrators are faster to keep tp.")
+out("* feedback network, gain set by gm of the output pair times Rf")
+out("* Rf Cf is the fourth pole of the shaper (0.15 us), which limits the noise")
+out("* bandwidth of the output transconductor.")
 resistor_chain("rf", "fb", "sum", FEEDBACK_SEGMENTS, FEEDBACK_SEGMENT_L)
 mim("cf", "sum", "fb", FEEDBACK_CAP)
 out()

@@ -10,9 +10,9 @@ rsupply supply vdd 0.5
 vreference reference 0 1.3
 rreference reference vpz 1k
 creference vpz 0 100p
-ireference_v 0 ibs_v 0.62u
-ireference_i 0 ibs_i 0.62u
-ireference_c 0 ibs_c 0.62u
+ireference_v 0 ibs_v 3.4u
+ireference_i 0 ibs_i 3.4u
+ireference_c 0 ibs_c 3.4u
 
 * control pins, code 8
 vpd pdsource 0 0
@@ -28,51 +28,14 @@ rtrim1 trim1source trim1 1k
 rtrim2 trim2source trim2 1k
 rtrim3 trim3source trim3 1k
 
-* pole-zero network seen from pz, 8 pF of MIM and the 20 nA cascode current
-xcz1  pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz2  pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz3  pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz4  pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz5  pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz6  pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz7  pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz8  pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz9  pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz10 pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz11 pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz12 pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz13 pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz14 pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz15 pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz16 pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz17 pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz18 pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz19 pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz20 pz_v drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* pole-zero network seen from pz, Cz of 24 pF as one MIM of the same area as
+* the 60 units, and the 60 nA cascode current
+xcz_v pz_v drive sky130_fd_pr__cap_mim_m3_1 w=108 l=108
 cwire_v pz_v 0 30f
-icascode_v pz_v 0 20n
-xcz21 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz22 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz23 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz24 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz25 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz26 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz27 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz28 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz29 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz30 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz31 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz32 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz33 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz34 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz35 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz36 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz37 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz38 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz39 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcz40 pz_i drive sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+icascode_v pz_v 0 60n
+xcz_i pz_i drive sky130_fd_pr__cap_mim_m3_1 w=108 l=108
 cwire_i pz_i 0 30f
-icascode_i pz_i 0 20n
+icascode_i pz_i 0 60n
 vdrive drive 0 0
 
 * copy v
@@ -90,8 +53,8 @@ cload_i out_i 0 1p
 * closed shaper, which brings in the cell (and shaper_core with it) and gives
 * the baseline of the output
 xshaper_c pz_c out_c vpz pd pdb ibs_c trim0 trim1 trim2 trim3 vdd 0 shaper
-cpz_c pz_c 0 8p
-icascode_c pz_c 0 20n
+cpz_c pz_c 0 24p
+icascode_c pz_c 0 60n
 cload_c out_c 0 1p
 
 .control

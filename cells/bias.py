@@ -20,7 +20,8 @@ MIRROR_L = 2
 
 # outputs, in core units
 IBS_SHARE = 1.1
-IBS_BOOST = 3
+IBS_SCALE = 4
+IBS_BOOST = 2
 IBN_UNITS = 13
 IBP_UNITS = 13
 TAIL_UNITS = 20
@@ -107,21 +108,25 @@ nfet("sui", "vp", "su", "vss", 0.42, 1)
 out()
 
 ruled("Output currents")
-out(f"* ibs, {IBS_SHARE} core branches")
-pfet("sp", "ibs", "vp", "vdd", MIRROR_W * IBS_SHARE, MIRROR_L, "puts both process ends inside the trim range")
+out(f"* ibs, {IBS_SCALE} times {IBS_SHARE} core branches")
+out("* Four times the current into four times the shaper's diode units keeps the")
+out("* tail gate level and puts the node's time constant on 48 pF near 1.7 us.")
+pfet("sp", "ibs", "vp", "vdd", MIRROR_W * IBS_SHARE * IBS_SCALE, MIRROR_L, "puts both process ends inside the trim range")
 out()
 out("* ibs boost while the preset holds")
 out("* ibs drives the gates of every shaper tail, about 48 pF, and alone would")
-out("* take tens of microseconds to charge them after enable. Three times the")
-out("* current goes in with three times the diode units, so the level does not")
-out("* move when both are switched out.")
+out("* take tens of microseconds to charge them after enable. Twice the")
+out("* current goes in with twice the diode units, so the level does not")
+out("* move when both are switched out. The extra units are cut at their drains,")
+out("* since units left on ibs with a floating source keep drawing a decaying")
+out("* current for tens of microseconds.")
 pfet("sbi", "presetb", "preset", "vdd", 0.42, 0.5)
 nfet("sbj", "presetb", "preset", "vss", 0.42, 0.5)
-pfet("sbp", "sbm", "vp", "vdd", MIRROR_W * IBS_SHARE * IBS_BOOST, MIRROR_L)
+pfet("sbp", "sbm", "vp", "vdd", MIRROR_W * IBS_SHARE * IBS_SCALE * IBS_BOOST, MIRROR_L)
 pfet("sbs", "ibs", "presetb", "sbm", 1, 0.15)
-for index in range(8 * IBS_BOOST):
-    nfet(f"sbd{index + 1}", "ibs", "ibs", "sbd", UNIT_W, UNIT_L)
-nfet("sbw", "sbd", "preset", "vss", 2, 0.15)
+nfet("sbw", "ibs", "preset", "sbd", 20, 0.15, "wide, or its drop lifts ibs at ss_cold")
+for index in range(8 * IBS_SCALE * IBS_BOOST):
+    nfet(f"sbd{index + 1}", "sbd", "sbd", "vss", UNIT_W, UNIT_L)
 out()
 out(f"* ibn, {IBN_UNITS} core branches")
 for index in range(IBN_UNITS):

@@ -9,6 +9,7 @@ from netlist import Netlist
 # singular matrix at zero bias, and the operating point then fails at 0 C.
 UNIT_W = 0.45
 UNIT_L = 20
+REFERENCE_UNITS = 32
 LOAD_W = 0.42
 # The kit's lvt bins start at a finger of exactly 0.42 um, and w/nf can round
 # just below it, so the drawn finger is 0.4201 um.
@@ -109,10 +110,10 @@ out(".subckt shaper_core pz out fb vpz pd pdb ibs trim0 trim1 trim2 trim3 vdd vs
 out()
 
 section("Bias and trim")
-out("* reference diode, a copy of the constant-gm device group")
+out("* reference diode, four copies of the constant-gm device group")
 out("* The unit is 0.45 um wide because the ss model of the 0.42/20 nfet gives a")
 out("* singular matrix at zero bias, and the operating point then fails at 0 C.")
-for k in range(8):
+for k in range(REFERENCE_UNITS):
     nfet(f"mr{k + 1}", "ibs", "ibs", "vss", UNIT_W, UNIT_L)
 nfet("mrpd", "ibs", "pd", "vss", UNIT_W, 1)
 out()

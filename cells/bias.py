@@ -213,7 +213,7 @@ for index in range(KEEP_UNITS):
     nfet(f"ksk{index + 1}", "suk", "vnk", "vss", 1, 4)
 nfet("ksi", "vpk", "suk", "vss", 0.42, 1)
 out()
-out("* low-current input replica, tie level of in and pre in power-down")
+out("* low-current input replica, tie level of in until the preset ends")
 out("* It runs below the input device's density, so it sits 10 to 40 mV above `in`.")
 pfet("ikr", "inrest", "inrest", "vdd", 1, 0.5)
 for index in range(INREST_SINKS):

@@ -187,7 +187,7 @@ xmih   in    holdb ii2   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 
 * follower held off while the preset holds
 * The load pulls x to the supply while the sinks start, and the follower would
-* then lift pre and pz far above the tie.
+* then lift pre far above its clamp.
 xmpx   x     preset vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps

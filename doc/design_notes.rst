@@ -11,10 +11,12 @@ Channel design notes
 
 Each failure met while the channel was brought up is kept here with its cause
 and fix. Figures name the deck or bench that produced them. Every figure is
-from the schematic netlists, none from an extracted layout or the model. The
-whole run is ``signoff run signoff/channel.toml`` of 2026-12-23, whose
-figures the README gives. Figures from ``signoff sim`` or from decks run
-outside CI were taken on the design as it stood at that step.
+from the schematic netlists, none from an extracted layout or the model.
+Whole runs of ``signoff run signoff/channel.toml`` are named by the commit
+they ran on. The README gives the figures of the whole run of 6b2a11e.
+Figures from ``signoff sim`` or from decks run outside CI were taken on the
+design as it stood at that step. Items 1.1 to 1.13 are from the first
+circuit.
 
 1.1 PMOS cascode reference out of range
 ---------------------------------------
@@ -288,21 +290,29 @@ at 21 us.
        tens of microseconds. The pfet bypass alone did not conduct from
        vgf's power-down level at ss_cold.
 
-The whole run of 563bacb gives a wake-up error of 0.56% at tt, 2.23% at
-ss_cold and 0.21% at ff_hot, and 0.46 to 1.19% over ten mismatch samples at
-tt. The preamplifier settles at every corner, with ``pre`` at its rest from
-below and ``in`` at its rest. What is left is in the shaper: its output stage
-saturates near ground during the preset and recovers only near 16 us, so at
-ss_cold the pulse at 21 us sits on a baseline that is still moving. Both rows
-stay listed.
+   * - The shaper of 1.23 with the boost cut at the preset end
+     - 0.65%, 0.80% and 0.45% at tt, ss_cold and ff_hot, and 1.10% in one
+       of ten mismatch samples (whole run of 047e818). ibs was still 2 mV
+       above its final level at 20 us, because the 48 pF of tail gates
+       settle on the gm of 8 diode units with about 7 us.
+   * - Boost units cut at their sources
+     - Units left on ibs with a floating source kept drawing a decaying
+       current. They are now cut at their drains by a wide switch, since a
+       2 um switch dropped enough at ss_cold to lift ibs by 80 mV during
+       the boost.
+   * - ibs at four times its current into 32 reference units
+     - The tail gate level is unchanged and the node settles with about
+       1.7 us. The wake-up error is 0.06%, 0.38% and 0.33% at tt, ss_cold
+       and ff_hot, and at most 0.31% over ten mismatch samples at tt
+       (``wakeup`` through ``signoff sim``).
 
 1.20 Start-up bench load on ibs
 -------------------------------
 
-The start-up bench loaded ibs with its 8 diode units only. In the channel
-ibs also drives about 8100 um2 of shaper tail gates. The bench now adds
-48 pF, and with the boost and the transmission-gate bypass the start-up is
-7.0 to 7.6 us at every corner (``startup`` bench through ``signoff sim``).
+The start-up bench loaded ibs with the shaper's diode units only. In the
+channel ibs also drives about 8100 um2 of shaper tail gates. The bench now
+adds 48 pF and the 32 reference units, and drives the preset and the hold as
+the preamplifier's timers give them. The figures are in the results table.
 
 1.21 Power-down current of the old vgf hold
 -------------------------------------------
@@ -311,6 +321,264 @@ The lvt diode that held vgf near its on level in power-down moved to the
 buffer side of the new filter. With vgf clamped to ground in power-down it
 sat across the whole supply and drew 3.8 uA at ff_hot (whole run of
 563bacb). The preset clamp makes the hold unnecessary, and it was removed.
+
+1.22 Trim span with the faster preamplifier
+-------------------------------------------
+
+The faster preamplifier no longer adds its own rise to the peaking time, so
+the code no longer spanned the process spread: with 20 + code units the
+fast corner needed about 3.5 codes below 0 (0.932 us at ff_hot in the whole
+run of 563bacb). With 12 + code units and ibs raised to 1.6 core branches the
+codes fell in range, but the output stage's baseline dropped to 0.06 V at
+ff_hot, small pulses clipped and the INL reached 9.5% (whole run of
+4dbc1d2). With 16 + code units and ibs back at 1.1 core branches the codes
+were 7, 14 and 1 at tt, ss_cold and ff_hot (whole run of 4e777a0). The
+shaper of 1.23 has 15 + code units.
+
+1.23 Shaper noise
+-----------------
+
+With the preamplifier and bias at about 300 e-, the shaper's 550 e- held the
+ENC above 600 e-. The changes below brought the shaper's share to 329 e- at
+tt, 362 e- at ss_cold and 325 e- at ff_hot (noise decks of the channel run
+outside CI at the trimmed codes, not committed), and the channel to 439,
+462 and 452 e- (``enc`` through ``signoff sim``).
+
+* gA is two units wide instead of three. Cz/gA, near 0.55 us, is now the
+  longest time constant, so int1 integrates a larger charge N Q / gA, and
+  gA's own noise falls with the square root of its gm. One unit would give
+  the shaper 242 e- but raise the rest of the channel by about 50 e-.
+* int1 stays a unity-gain transconductor, four units wide with twice the
+  capacitor. Splitting it into input and feedback transconductors would
+  cost (1 + 1/G) squared in its own noise for the same current.
+* int2 has a gain of three (six input units against two feedback units)
+  and inverts. Without the inversion the pairs kicked vpz by 5 to 7 mV and
+  the undershoot reached 1.2 to 1.5%. With out2 rising the kicks partly
+  cancel.
+* The output stage pair is one untrimmed 3.5/8 pair instead of 128 units,
+  with 96 tail units, and its gain is about 5.6. Its overdrive of 0.37 to
+  0.43 V carries the 0.1 V of out2 at 30 fC.
+* The loads of gA and int1 are lvt 0.42/16 in strong inversion. int2's
+  loads stay 0.42/4, because longer ones gave 1.8% INL at ss_cold.
+* The trim has 15 + code units. With ibs at four times its current into
+  four times the reference units (1.19), the codes are 8, 14 and 2 at tt,
+  ss_cold and ff_hot (whole run of 6b2a11e).
+
+The input swing of each pair at 30 fC is listed below in mV at tt, ss_cold
+and ff_hot, against a unit-pair saturation voltage of 0.21 V at tt and
+0.20 V at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Pair
+     - Swing
+   * - gA
+     - 59, 51, 68
+   * - int1
+     - 53, 45, 62
+   * - int2 input
+     - 42, 36, 48
+   * - int2 feedback
+     - 112, 93, 130
+   * - output pair
+     - 112, 93, 130 (saturation voltage 0.37 V at ss_cold)
+
+int2's feedback pair takes 0.47 of its overdrive at ss_cold, above the 0.4
+that the first review set. The INL is 0.51% at ss_cold and under 0.1%
+elsewhere (``linearity`` through ``signoff sim``).
+
+The shaper loop bench still biased the shaper at 0.62 uA and loaded ``pz``
+with 8 pF. It now uses the channel's 0.85 uA and 24 pF.
+
+2. Noise by block
+=================
+
+The tables below give the electrons rms of each block at the trimmed code,
+from the ``.noise`` run of the ``enc`` bench at each corner (``make noise
+CORNER=...`` on 6b2a11e, schematic netlists). The parts add up to the
+bench's ENC in root-sum-square.
+
+2.1 tt (1.8 V, 27 C), code 8, 3.30 uV per electron
+--------------------------------------------------
+
+The breakdown at tt is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Block
+     - Devices
+     - Thermal
+     - Flicker
+     - Shot
+     - Total
+   * - shaper
+     - 205
+     - 303.0
+     - 127.1
+     - 0.0
+     - 328.6
+   * - preamp
+     - 112
+     - 230.6
+     - 128.1
+     - 0.0
+     - 263.8
+   * - bias
+     - 299
+     - 76.3
+     - 59.2
+     - 0.0
+     - 96.6
+   * - detector
+     - 0
+     - 0.0
+     - 0.0
+     - 72.5
+     - 72.5
+   * - pzc
+     - 62
+     - 12.8
+     - 1.0
+     - 0.0
+     - 12.8
+   * - testbench
+     - 6
+     - 6.5
+     - 0.0
+     - 0.0
+     - 6.5
+   * - all
+     - 684
+     - 388.6
+     - 189.9
+     - 72.5
+     - 438.6
+
+2.2 ss_cold (1.62 V, 0 C), code 14, 2.56 uV per electron
+--------------------------------------------------------
+
+The breakdown at ss_cold is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Block
+     - Devices
+     - Thermal
+     - Flicker
+     - Shot
+     - Total
+   * - shaper
+     - 205
+     - 327.6
+     - 151.6
+     - 0.0
+     - 361.0
+   * - preamp
+     - 112
+     - 228.1
+     - 131.3
+     - 0.0
+     - 263.2
+   * - bias
+     - 299
+     - 59.5
+     - 49.1
+     - 0.0
+     - 77.1
+   * - detector
+     - 0
+     - 0.0
+     - 0.0
+     - 73.0
+     - 73.0
+   * - pzc
+     - 62
+     - 12.6
+     - 1.0
+     - 0.0
+     - 12.6
+   * - testbench
+     - 6
+     - 6.5
+     - 0.0
+     - 0.0
+     - 6.5
+   * - all
+     - 684
+     - 403.9
+     - 206.4
+     - 73.0
+     - 459.4
+
+2.3 ff_hot (1.98 V, 70 C), code 2, 3.69 uV per electron
+-------------------------------------------------------
+
+The breakdown at ff_hot is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Block
+     - Devices
+     - Thermal
+     - Flicker
+     - Shot
+     - Total
+   * - shaper
+     - 205
+     - 303.5
+     - 114.2
+     - 0.0
+     - 324.3
+   * - preamp
+     - 112
+     - 247.0
+     - 127.8
+     - 0.0
+     - 278.1
+   * - bias
+     - 299
+     - 106.5
+     - 74.7
+     - 0.0
+     - 130.1
+   * - detector
+     - 0
+     - 0.0
+     - 0.0
+     - 74.4
+     - 74.4
+   * - pzc
+     - 62
+     - 16.8
+     - 1.2
+     - 0.0
+     - 16.8
+   * - testbench
+     - 6
+     - 6.6
+     - 0.0
+     - 0.0
+     - 6.6
+   * - all
+     - 684
+     - 405.9
+     - 186.9
+     - 74.4
+     - 453.1
+
+The largest single devices at tt are Mf (97 e-, its channel noise at the
+1 nA leakage), the output stage's NMOS mirror and transconductor pair (79 to
+82 e- each), the first integrator and gA pairs (68 to 71 e-), the folding
+cascode (70 e-) and the bias core's NMOS reference (68 e-). The testbench
+line holds the bench's own supply and pin resistors.
 
 3. Simulation time
 ==================

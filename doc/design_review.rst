@@ -180,10 +180,10 @@ fix and the run that covers it. Figures are from the schematic netlists.
        mirrors.
      - serious
      - Degenerated folding sink, gigaohm filters on the sink gate, the NMOS
-       cascode gate and vgf, an RC filter on the load gate, N = 60. The
-       preamplifier and bias now give about 300 e- at tt. The shaper's
-       share, about 550 e-, is left to the shaper's revision, so the row
-       stays listed.
+       cascode gate and vgf, an RC filter on the load gate, N = 60, and a
+       quieter shaper (gain in int2, a narrower gA, an output stage of gain
+       near 5.6). The ENC is 439 to 459 e- over the corners on the schematic
+       (whole run of 6b2a11e).
      - ``enc`` at every corner, ``make noise``
    * - C2
      - Cz into the termination loaded the folded cascode, the loop gain in
@@ -198,8 +198,10 @@ fix and the run that covers it. Figures are from the schematic netlists.
      - The output stage's gain of 24 makes it the largest single noise
        source.
      - serious
-     - Left to the shaper's revision (gain in the integrators, output
-       stage gain of at most 4).
+     - int2 has a gain of three and the output stage a gain near 5.6, with
+       an untrimmed pair of large overdrive. The output stage now gives
+       about 210 e- at tt. A gain of at most 4 is left to the shaper's
+       revision.
      - ``make noise`` at every corner
    * - C4
      - Wake-up failed at ss_cold because the input tie's replica level was
@@ -207,17 +209,18 @@ fix and the run that covers it. Figures are from the schematic netlists.
      - serious
      - Preset of Cf with ``pre`` and vgf clamped, a settling current until
        the hold ends, the pole-zero cascode switched in at the end of the
-       hold (design notes 1.19). The preamplifier now settles at every
-       corner. The shaper's output stage still recovers late at ss_cold,
-       so the rows stay listed.
+       hold, and the shaper's tail bias settled within microseconds (design
+       notes 1.19). The error is 0.06 to 0.38% over the corners and at most
+       0.31% over ten mismatch samples (whole run of 6b2a11e).
      - ``wakeup`` at every corner, own row ``wakeup_mismatch``
    * - C5
      - The peaking time rose 5% from 0 to 70 C and the slow corner used the
        last code.
      - serious
-     - The trim span was widened (12 + code units) so both process ends
-       fit with the faster preamplifier. The drift itself is left to the
-       shaper's revision.
+     - The trim span was reworked (15 + code units) so both process ends
+       fit with the faster preamplifier. The held code still gives 1.050 us
+       at ss_cold and 70 C, so the row stays listed, and the drift itself is
+       left to the shaper's revision.
      - own row ``peaking_time_held``
 
 4. Findings on revision 2 of the plan
@@ -246,7 +249,7 @@ finding and what the built circuit shows.
      - Shorting Cf at wake-up leaves a deficit that only the leakage fills.
      - serious
      - Cf is preset to an excess and a settling current refills any
-       deficit before the hold ends.
+       deficit before the hold ends. The wake-up error is at most 0.38%.
      - ``wakeup`` at every corner, own row ``wakeup_mismatch``
    * - RV3
      - Cf sized with the wrong exponent of Mf's current puts the doublet
@@ -267,5 +270,6 @@ finding and what the built circuit shows.
        physics.
      - serious
      - Lines corrected in the plan. Measured at tt: sink devices and their
-       resistors 140 e-, termination 113 e- at Cz of 24 pF.
+       resistors about 140 e-, and the termination, now two units wide,
+       about 70 e- for each side of its pair.
      - ``make noise`` at every corner

@@ -3,55 +3,58 @@
 A charge-readout channel for a SKY130 radiation-detector chip. It reads one
 silicon strip (10 pF, 1 nA leakage) and gives a semi-Gaussian pulse with a
 1.0 us peaking time. A charge-sensitive preamplifier with a subthreshold MOS
-feedback is followed by a MOS pole-zero network, a CR-RC² gm-C shaper with a
-4-bit peaking-time trim and a constant-gm bias with start-up, power-down and
-a defined wake-up. Every block is a hand-written SPICE subcircuit on the
-sky130A kit.
+feedback and an lvt output follower is followed by a MOS pole-zero
+network, a CR-RC² gm-C shaper with a 4-bit peaking-time trim and a
+constant-gm bias with start-up, power-down and a defined wake-up. Every block is a SPICE subcircuit on the sky130A kit,
+hand-written, or typed out by a script beside it where the netlist is
+regular.
 
 ```
-           +---- Cf ----+             +---- Cz = 20 Cf ----------+
-           +---- Mf ----+             +---- Mz = 20 x Mf --[Mc]--+
-           |            |             |                          |
-  in ------+--[preamp]--+---- pre ----+--- Cl                    +--- pz --[gA]--[int1]--[int2]--[out stage]--- out
- (10 pF,     folded                                                   CR     RC      RC     gain        1 pF
-  1 nA)      cascode       vgf (Mf, Mz)     vcas (Mc)     vpz (pz level)      20 + code unit pairs
-                                |               |            |                      |
-  pd, trim[3:0] ----------[ bias: constant-gm on res_high_po, start-up, keep-alive, replicas, vpz ]
+           +---- Cf ----+                  +---- Cz = 60 Cf -----------+
+           +---- Mf ----+                  +---- Mz = 60 x Mf --[Mc]---+
+           |            |                  |                           |
+  in ------+--[preamp]--x--[lvt SF]-- pre -+                           +--- pz --[gA]--[int1]--[int2]--[out stage]--- out
+ (10 pF,     folded       Cx                                                 CR     RC      RC     gain        1 pF
+  1 nA)      cascode         vgf (Mf, Mz)     vcas (Mc)     vpz (pz level)          16 + code unit pairs
+                                 |                |            |                           |
+  pd, trim[3:0] --------------[ bias: constant-gm on res_high_po, start-up, keep-alive, gigaohm gate filters, wake-up timers ]
 ```
-
 ## 1. Results
 
 The table below holds every row of the specification as the sign-off command
-judged it in the whole run of `signoff run signoff/channel.toml` of
-2026-12-23, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high) and
+judged it in the whole run of `signoff run signoff/channel.toml` on commit
+6b2a11e, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high) and
 ff_hot (ff, 1.98 V, 70 C, R and C low), with 10 fixed-seed mismatch samples
-at tt where a row asks for them. Every figure comes from the schematic netlists with
-junction areas and estimated wire loads. No block is drawn yet, so no figure
-is from an extracted layout. The worst corner is given.
+at tt where a row asks for them. Every figure comes from the schematic
+netlists with junction areas and estimated wire loads. No block is drawn yet,
+so no figure is from an extracted layout, and none is from the model. The
+worst corner is given.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| ENC (`enc`) | at most 600 e- | 934 e- | ss_cold (889 at tt) | not met, pending |
-| ENC stretch (`enc_stretch`) | at most 350 e- | 934 e- | ss_cold | stretch, not met |
-| Peaking time after trim (`peaking_time`) | 0.95 to 1.05 us | 0.986 to 1.034 us | tt to ss_cold | met |
-| Peaking time after trim, mismatch (`peaking_time_mismatch`) | 0.95 to 1.05 us | 0.986 to 1.000 us | tt, 10 samples | met |
-| Peaking time at code 8, before trim (`peaking_time_untrimmed`) | reported | 0.846 to 1.161 us | ff_hot to ss_cold | reported |
-| Peaking time held at 0 and 70 C (`peaking_time_held`, own row) | 0.95 to 1.05 us | 1.101 us | ss_cold at 70 C | not met, pending |
-| Full scale at 30 fC, typical (`function_tt`) | 0.15 to 1.0 V | 0.564 V | tt | met |
-| Full scale at 30 fC (`function`) | 0.12 to 1.0 V | 0.407 to 0.672 V | ss_cold to ff_hot | met |
-| Pole-zero undershoot at 30 fC (`undershoot`) | at most 2 % | 0.88 % | ff_hot | met |
-| Undershoot, mismatch (`undershoot_mismatch`) | at most 2 % | 0.80 % | tt, 10 samples | met |
-| INL, 0 to 30 fC (`inl`) | at most 1 % | 1.42 % | ff_hot (1.02 at tt) | not met, pending |
-| Active power (`active_power`) | at most 1.2 mW | 0.952 mW | tt | met |
-| Power-down current (`powerdown_current`) | at most 1 uA | 0.43 uA | ff_hot | met |
-| Wake-up error at 20 us (`wakeup`) | at most 1 % | no peak found | ss_cold (1.05 at tt, 0.53 at ff_hot) | not met, pending |
-| Wake-up error, mismatch (`wakeup_mismatch`, own row) | at most 1 % | 2.5 % | tt, 10 samples | not met, pending |
-| Preamplifier phase margin, 0 to 30 fC (`preamp_phase_margin`) | at least 55 deg | 97.1 deg | ss_cold | met |
-| Shaper loop phase margin (`shaper_phase_margin`) | at least 55 deg | 83.2 deg | ff_hot | met |
-| Bias start-up (`bias_startup`) | at most 10 us | 4.62 us | ss_cold | met |
+| ENC (`enc`) | at most 600 e- | 459 e- | ss_cold (439 at tt, 453 at ff_hot) | met on the schematic, the extracted preamplifier is not built yet |
+| ENC stretch (`enc_stretch`) | at most 350 e- | 459 e- | ss_cold | stretch, not met |
+| Peaking time after trim (`peaking_time`) | 0.95 to 1.05 us | 0.990 to 1.027 us | tt to ff_hot | met |
+| Peaking time after trim, mismatch (`peaking_time_mismatch`) | 0.95 to 1.05 us | 0.980 to 1.007 us | tt, 10 samples | met |
+| Peaking time at code 8, before trim (`peaking_time_untrimmed`) | reported | 0.850 to 1.152 us | ff_hot to ss_cold | reported |
+| Peaking time held at 0 and 70 C (`peaking_time_held`, own row) | 0.95 to 1.05 us | 1.050 us | ss_cold at 70 C | not met, pending |
+| Full scale at 30 fC, typical (`function_tt`) | 0.15 to 1.0 V | 0.619 V | tt | met |
+| Full scale at 30 fC (`function`) | 0.12 to 1.0 V | 0.474 to 0.692 V | ss_cold to ff_hot | met |
+| Pole-zero undershoot at 30 fC (`undershoot`) | at most 2 % | 0.09 % | ss_cold | met |
+| Undershoot, mismatch (`undershoot_mismatch`) | at most 2 % | 0.23 % | tt, 10 samples | met |
+| INL, 0 to 30 fC (`inl`) | at most 1 % | 0.37 % | ss_cold | met |
+| Active power (`active_power`) | at most 1.2 mW | 1.054 mW | tt | met |
+| Power-down current (`powerdown_current`) | at most 1 uA | 0.36 uA | ff_hot | met |
+| Wake-up error at 20 us (`wakeup`) | at most 1 % | 0.38 % | ss_cold | met |
+| Wake-up error, mismatch (`wakeup_mismatch`, own row) | at most 1 % | 0.31 % | tt, 10 samples | met |
+| Preamplifier phase margin, 0 to 30 fC (`preamp_phase_margin`) | at least 55 deg | 71.5 deg | ss_cold | met |
+| Shaper loop phase margin (`shaper_phase_margin`) | at least 55 deg | 61.5 deg | ss_cold | met |
+| Bias start-up (`bias_startup`) | at most 10 us | 8.17 us | ss_cold | met |
 | Model against transistors (`model_agreement`) | at most 3 % | not run | | no model yet, pending |
 
-Rows that are not met stand in `signoff/pending` with their reason.
+The noise of each block at each corner is in `doc/design_notes.rst`
+(`make noise`). Rows that are not met stand in `signoff/pending` with their
+reason, together with the parts not built yet.
 
 ## 2. Use
 
@@ -71,7 +74,7 @@ Other targets: `make signoff`, `make test` and `make pending`.
 
 | Path | Contents |
 |---|---|
-| `cells/` | preamp, pzc, shaper and bias subcircuits, the top level `channel.spice`, and beside them the scripts that write the regular netlists (`bias.py`, `shaper.py`, with `netlist.py`) |
+| `cells/` | preamp, pzc, shaper, bias and gate_filter subcircuits, the top level `channel.spice`, and beside them the scripts that write the regular netlists (`bias.py`, `pzc.py`, `shaper.py`, with `netlist.py`) |
 | `benches/` | ngspice decks, bench scripts and the measurement code |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | tests of the measurement code |

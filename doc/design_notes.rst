@@ -583,7 +583,8 @@ line holds the bench's own supply and pin resistors.
 3. Simulation time
 ==================
 
-One whole-channel transient of 12 us with a 4 ns step takes 7 s at tt on one
-thread, timed outside CI. A whole ``signoff run`` of the channel
-configuration takes about 4 minutes on 8 cores, and the whole of ``.ci/run``
-took 229 s on a clean clone.
+One whole-channel transient of 12 us with a 4 ns step takes about 7 s at tt
+on one thread, timed outside CI. A whole ``signoff run`` of the channel
+configuration takes about 7 minutes on 8 cores, and the whole of ``.ci/run``
+took 419 s on a clean clone of a7ee948, with the same figures as the whole
+run of 6b2a11e.

@@ -236,7 +236,8 @@ a time, outside CI, showed the path: with ``ibp`` quiet the total fell to
 biased pfet pseudo-resistor of about 1 Gohm with a bypass for wake-up
 (``cells/gate_filter.spice``), and the load gate, which rests too low for that
 filter, behind 1.2 Mohm of res_high_po into 10 pF. The ENC at tt fell to
-634 e- (``make noise``).
+634 e- (``make noise`` at tt on the design between 51e21f9 and 563bacb,
+which was not committed in that form).
 
 1.18 Shaper signal after the revision
 -------------------------------------

@@ -8,7 +8,7 @@ ENC_RUNS = build/signoff/channel.sim.enc/spec/enc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := $(patsubst %.py,%,$(filter-out cells/netlist.py,$(wildcard cells/*.py)))
 
-.PHONY: all netlists typical noise signoff test pending ci clean
+.PHONY: all netlists typical noise crossings signoff test pending ci clean
 
 all: netlists
 
@@ -37,6 +37,22 @@ noise: all
 	        echo "no noise breakdown: $$breakdown is missing (signoff sim exit $$status)"; exit 1; \
 	    fi; \
 	    echo; cat $$breakdown
+
+# each block's shortest bench, and the channel's pulse, enc and peaking, once at
+# the crossings of the ranges (benches/crossings.toml), outside CI
+# A missed row is a result and is kept in the log; a bench that could not run
+# (signoff sim exit 2) fails the target.
+CROSSING_BENCHES = loop shaper_loop startup pulse enc peaking
+CROSSING_CORNERS = ss_hot_low,ff_cold_low,ff_hot_low,ss_rc_low,ff_rc_high
+crossings: all
+	@mkdir -p build/crossings; failed=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	        -j 5 --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; status=$$?; \
+	    echo "== $$bench (signoff sim exit $$status)"; \
+	    grep -E "^($$bench|row) " build/crossings/$$bench.log; \
+	    [ $$status -le 1 ] || failed=1; \
+	done; exit $$failed
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -7,6 +7,8 @@ import session
 import testbench
 
 MID_CODE = 8
+HELD_TEMPS = (0.0, 70.0)
+HELD_VDDS = (1.62, 1.98)
 
 
 def main():
@@ -17,12 +19,14 @@ def main():
     testbench.at_corner(channel, trim["code"], testbench.TRIM_CHARGE)
     trimmed = channel.pulse()["peaking_time"]
 
-    # the code is held while the temperature spans the range at this corner
+    # the code is held over the ends of the temperature and supply ranges; the
+    # corner's own end is the trimmed figure above
     spread = []
-    for temp in (0.0, 70.0):
-        if temp != corner["temp"]:
-            channel.set(temp=temp)
-            spread.append(channel.pulse()["peaking_time"])
+    for temp in HELD_TEMPS:
+        for vdd in HELD_VDDS:
+            if (temp, vdd) != (corner["temp"], corner["vdd"]):
+                channel.set(vdd=vdd, temp=temp)
+                spread.append(channel.pulse()["peaking_time"])
 
     testbench.at_corner(channel, MID_CODE, testbench.TRIM_CHARGE)
     untrimmed = channel.pulse()["peaking_time"]

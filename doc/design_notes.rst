@@ -13,7 +13,7 @@ Each failure met while the channel was brought up is kept here with its cause
 and fix. Figures name the deck or bench that produced them. Every figure is
 from the schematic netlists, none from an extracted layout or the model.
 Whole runs of ``signoff run signoff/channel.toml`` are named by the commit
-they ran on. The README gives the figures of the whole run of 6b2a11e.
+they ran on. The README gives the figures of the whole run of 81ff20c.
 Figures from ``signoff sim`` or from decks run outside CI were taken on the
 design as it stood at that step. Items 1.1 to 1.13 are from the first
 circuit.
@@ -521,16 +521,66 @@ tt, ss_cold and ff_hot. The end codes leave 30/28, 7%, at the slow corner
 and 16/15, 6.7%, at the fast corner for mismatch and drift. The code is
 chosen against 0.994 us, near the centre of the drift of 1.24.
 
+1.27 Crossings of the ranges
+----------------------------
+
+``make crossings`` ran once on 81ff20c, outside CI, with the corners of
+``benches/crossings.toml``: ss at 70 C and 1.62 V (ss_hot_low), ff at 0 C
+and 1.62 V (ff_cold_low), ff at 70 C and 1.62 V (ff_hot_low), ss at 0 C
+and 1.62 V with R and C low (ss_rc_low) and ff at 70 C and 1.98 V with R
+and C high (ff_rc_high). The preamplifier's shortest bench is ``loop``, the
+shaper's ``shaper_loop`` and the bias generator's ``startup``; the
+pole-zero network has none, so the channel's ``pulse``, ``enc`` and
+``peaking`` ran too. The worst figure of each is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Bench and row
+     - Worst figure
+     - Result
+   * - ``loop``, preamp_phase_margin
+     - 72.2 deg at ss_hot_low
+     - met
+   * - ``shaper_loop``, shaper_phase_margin
+     - 69.0 deg at ff_rc_high
+     - met
+   * - ``startup``, bias_startup
+     - 8.35 us at ff_rc_high
+     - met
+   * - ``pulse``, function and undershoot
+     - 0.406 V at ss_hot_low; 0.24% at ff_rc_high
+     - met
+   * - ``enc``, enc
+     - 501 e- at ss_hot_low (398 to 491 e- elsewhere)
+     - met against 600 e-, above the 450 e- that revision 2 aims at
+   * - ``peaking``, peaking_time
+     - 1.0585 us at ff_rc_high, at code 15
+     - missed
+   * - ``peaking``, peaking_time_held
+     - 0.926 to 1.089 us at ss_rc_low, at code 0; 1.031 to 1.078 us at
+       ff_rc_high
+     - missed
+
+With the resistors and capacitors against the transistors, the peaking
+time at code 8 spans 0.762 us (ss_rc_low) to 1.245 us (ff_rc_high), 1.63
+times, against 1.36 times over the locked corners. The trim would need
+31.7 units at ff_rc_high and 14.7 at ss_rc_low, a span of 2.16, and a
+linear 4-bit code with that span (k0 = 13) steps 7.7% at its fast end, more
+than the 5% either side of 1 us that the row allows. The misses are listed
+in ``signoff/pending`` under ``corner_crossings``; no block stopped working.
+
 2. Noise by block
 =================
 
 The tables below give the electrons rms of each block at the trimmed code,
-from the ``.noise`` run of the ``enc`` bench at each corner (``make noise
-CORNER=...`` on 6b2a11e, schematic netlists). The parts add up to the
-bench's ENC in root-sum-square.
+from the ``.noise`` run of the ``enc`` bench at each corner in the whole run
+of 81ff20c (the same bench as ``make noise CORNER=...``, schematic
+netlists). The parts add up to the bench's ENC in root-sum-square.
 
-2.1 tt (1.8 V, 27 C), code 8, 3.30 uV per electron
---------------------------------------------------
+2.1 tt (1.8 V, 27 C), code 7, 2.907 uV per electron
+---------------------------------------------------
 
 The breakdown at tt is listed below.
 
@@ -545,50 +595,50 @@ The breakdown at tt is listed below.
      - Shot
      - Total
    * - shaper
-     - 205
-     - 303.0
-     - 127.1
+     - 215
+     - 309.5
+     - 79.3
      - 0.0
-     - 328.6
+     - 319.5
    * - preamp
      - 112
-     - 230.6
-     - 128.1
+     - 229.2
+     - 127.4
      - 0.0
-     - 263.8
+     - 262.2
    * - bias
      - 299
-     - 76.3
-     - 59.2
+     - 81.5
+     - 60.5
      - 0.0
-     - 96.6
+     - 101.5
    * - detector
      - 0
      - 0.0
      - 0.0
-     - 72.5
-     - 72.5
+     - 73.6
+     - 73.6
    * - pzc
      - 62
-     - 12.8
+     - 13.0
      - 1.0
      - 0.0
-     - 12.8
+     - 13.0
    * - testbench
      - 6
-     - 6.5
+     - 6.4
      - 0.0
      - 0.0
-     - 6.5
+     - 6.4
    * - all
-     - 684
-     - 388.6
-     - 189.9
-     - 72.5
-     - 438.6
+     - 694
+     - 394.0
+     - 161.8
+     - 73.6
+     - 432.2
 
-2.2 ss_cold (1.62 V, 0 C), code 14, 2.56 uV per electron
---------------------------------------------------------
+2.2 ss_cold (1.62 V, 0 C), code 13, 2.311 uV per electron
+---------------------------------------------------------
 
 The breakdown at ss_cold is listed below.
 
@@ -603,35 +653,35 @@ The breakdown at ss_cold is listed below.
      - Shot
      - Total
    * - shaper
-     - 205
-     - 327.6
-     - 151.6
+     - 215
+     - 334.2
+     - 91.4
      - 0.0
-     - 361.0
+     - 346.5
    * - preamp
      - 112
-     - 228.1
-     - 131.3
+     - 228.8
+     - 131.6
      - 0.0
-     - 263.2
+     - 264.0
    * - bias
      - 299
-     - 59.5
-     - 49.1
+     - 63.7
+     - 51.4
      - 0.0
-     - 77.1
+     - 81.8
    * - detector
      - 0
      - 0.0
      - 0.0
-     - 73.0
-     - 73.0
+     - 74.2
+     - 74.2
    * - pzc
      - 62
-     - 12.6
+     - 12.8
      - 1.0
      - 0.0
-     - 12.6
+     - 12.8
    * - testbench
      - 6
      - 6.5
@@ -639,14 +689,14 @@ The breakdown at ss_cold is listed below.
      - 0.0
      - 6.5
    * - all
-     - 684
-     - 403.9
-     - 206.4
-     - 73.0
-     - 459.4
+     - 694
+     - 410.3
+     - 168.3
+     - 74.2
+     - 449.6
 
-2.3 ff_hot (1.98 V, 70 C), code 2, 3.69 uV per electron
--------------------------------------------------------
+2.3 ff_hot (1.98 V, 70 C), code 1, 3.616 uV per electron
+--------------------------------------------------------
 
 The breakdown at ff_hot is listed below.
 
@@ -661,53 +711,54 @@ The breakdown at ff_hot is listed below.
      - Shot
      - Total
    * - shaper
-     - 205
-     - 303.5
-     - 114.2
+     - 215
+     - 300.9
+     - 72.6
      - 0.0
-     - 324.3
+     - 309.5
    * - preamp
      - 112
-     - 247.0
-     - 127.8
+     - 245.2
+     - 126.6
      - 0.0
-     - 278.1
+     - 275.9
    * - bias
      - 299
-     - 106.5
-     - 74.7
+     - 108.2
+     - 73.6
      - 0.0
-     - 130.1
+     - 130.9
    * - detector
      - 0
      - 0.0
      - 0.0
-     - 74.4
-     - 74.4
+     - 75.7
+     - 75.7
    * - pzc
      - 62
-     - 16.8
+     - 17.0
      - 1.2
      - 0.0
-     - 16.8
+     - 17.1
    * - testbench
      - 6
-     - 6.6
+     - 6.5
      - 0.0
      - 0.0
-     - 6.6
+     - 6.5
    * - all
-     - 684
-     - 405.9
-     - 186.9
-     - 74.4
-     - 453.1
+     - 694
+     - 403.3
+     - 163.5
+     - 75.7
+     - 441.7
 
-The largest single devices at tt are Mf (97 e-, its channel noise at the
-1 nA leakage), the output stage's NMOS mirror and transconductor pair (79 to
-82 e- each), the first integrator and gA pairs (68 to 71 e-), the folding
-cascode (70 e-) and the bias core's NMOS reference (68 e-). The testbench
-line holds the bench's own supply and pin resistors.
+The largest single devices at tt are Mf (99 e-, its channel noise at the
+1 nA leakage), the two 96-unit tails of the degenerated output pair (80 and
+74 e-: with a tail at each source their noise is differential), the first
+integrator and gA pairs (67 to 73 e-), the folding cascode (70 e-) and the
+bias core's NMOS reference (69 e-). The testbench line holds the bench's own
+supply and pin resistors.
 
 3. Simulation time
 ==================

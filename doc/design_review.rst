@@ -182,8 +182,8 @@ fix and the run that covers it. Figures are from the schematic netlists.
      - Degenerated folding sink, gigaohm filters on the sink gate, the NMOS
        cascode gate and vgf, an RC filter on the load gate, N = 60, and a
        quieter shaper (gain in int2, a narrower gA, an output stage of gain
-       near 5.6). The ENC is 439 to 459 e- over the corners on the schematic
-       (whole run of 6b2a11e).
+       near 3.6 set by a resistor ratio). The ENC is 432 to 450 e- over the
+       corners on the schematic (whole run of 81ff20c).
      - ``enc`` at every corner, ``make noise``
    * - C2
      - Cz into the termination loaded the folded cascode, the loop gain in
@@ -198,11 +198,12 @@ fix and the run that covers it. Figures are from the schematic netlists.
      - The output stage's gain of 24 makes it the largest single noise
        source.
      - serious
-     - int2 has a gain of three and the output stage a gain near 5.6, with
-       an untrimmed pair of large overdrive. The output stage now gives
-       about 210 e- at tt. A gain of at most 4 is left to the shaper's
-       revision.
-     - ``make noise`` at every corner
+     - int2 has a gain near four, with feedback pairs at twice the unit
+       current, and the output stage a gain of 3.4 to 3.8, set by Rf over
+       the degeneration of its pair (design notes 1.25). Its largest devices
+       are the pair's two tails, 80 and 74 e- at tt, below Mf's 99 e-.
+     - ``enc`` and its noise breakdown at every corner in the whole run of
+       81ff20c (design notes section 2)
    * - C4
      - Wake-up failed at ss_cold because the input tie's replica level was
        40 mV off and the loop drove ``pz`` out of range through Mf and Cz.
@@ -210,18 +211,23 @@ fix and the run that covers it. Figures are from the schematic netlists.
      - Preset of Cf with ``pre`` and vgf clamped, a settling current until
        the hold ends, the pole-zero cascode switched in at the end of the
        hold, and the shaper's tail bias settled within microseconds (design
-       notes 1.19). The error is 0.06 to 0.38% over the corners and at most
-       0.31% over ten mismatch samples (whole run of 6b2a11e).
+       notes 1.19). The error is 0.05 to 0.27% over the corners and at most
+       0.34% over ten mismatch samples (whole run of 81ff20c).
      - ``wakeup`` at every corner, own row ``wakeup_mismatch``
    * - C5
      - The peaking time rose 5% from 0 to 70 C and the slow corner used the
        last code.
      - serious
-     - The trim span was reworked (15 + code units) so both process ends
-       fit with the faster preamplifier. The held code still gives 1.050 us
-       at ss_cold and 70 C, so the row stays listed, and the drift itself is
-       left to the shaper's revision.
-     - own row ``peaking_time_held``
+     - The codes are 7, 13 and 1 of 15 + code units, so both end codes leave
+       at least 6.7% (design notes 1.26). The drift was measured by cause
+       (design notes 1.24): res_high_po's temperature coefficient, the
+       supply term of the bias mirrors and the integrators, and the output
+       stage, whose gain is now a resistor ratio. Held over 0 and 70 C and
+       1.62 and 1.98 V the peaking time is 0.954 to 1.052 us; only ff_hot at
+       70 C and 1.62 V misses, and the row stays listed as out of reach
+       after three recorded attempts.
+     - own row ``peaking_time_held`` in the whole run of 81ff20c; the
+       crossings run of 81ff20c (``make crossings``, design notes 1.27)
 
 4. Findings on revision 2 of the plan
 =====================================
@@ -249,7 +255,8 @@ finding and what the built circuit shows.
      - Shorting Cf at wake-up leaves a deficit that only the leakage fills.
      - serious
      - Cf is preset to an excess and a settling current refills any
-       deficit before the hold ends. The wake-up error is at most 0.38%.
+       deficit before the hold ends. The wake-up error is at most 0.27%
+       (whole run of 81ff20c).
      - ``wakeup`` at every corner, own row ``wakeup_mismatch``
    * - RV3
      - Cf sized with the wrong exponent of Mf's current puts the doublet
@@ -257,7 +264,7 @@ finding and what the built circuit shows.
      - serious
      - Cf stays at 400 fF, and Mf is kept at 16 um2 so its
        transcapacitance does not lower Cf (design notes 1.15). The margin
-       is 75 degrees or more.
+       is 71.5 degrees or more (whole run of 81ff20c).
      - ``loop`` at every corner, ``preamp_phase_margin``
    * - RV4
      - A capacitor alone does not filter a degenerated 33:1 mirror.

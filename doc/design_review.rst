@@ -199,7 +199,7 @@ fix and the run that covers it. Figures are from the schematic netlists.
        source.
      - serious
      - int2 has a gain near four, with feedback pairs at twice the unit
-       current, and the output stage a gain of 3.4 to 3.8, set by Rf over
+       current, and the output stage a gain of 3.3 to 3.7, set by Rf over
        the degeneration of its pair (design notes 1.25). Its largest devices
        are the pair's two tails, 80 and 74 e- at tt, below Mf's 99 e-.
      - ``enc`` and its noise breakdown at every corner in the whole run of

@@ -80,4 +80,4 @@ Other targets: `make signoff`, `make test` and `make pending`.
 | `benches/` | ngspice decks, bench scripts, the measurement code and `crossings.toml`, the configuration of `make crossings` |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | tests of the measurement code |
-| `doc/` | review record (`design_review.rst`) and design notes (`design_notes.rst`) |
+| `doc/` | review record (`design_review.rst`), design notes (`design_notes.rst`) and the records of attempts at rows out of reach (`attempts/`) |

@@ -406,11 +406,12 @@ gave the causes below.
   the peaking time rose 5.1% (0.972 to 1.022 us at tt and 1.8 V). The
   specification asks for res_high_po, and the kit's res_xhigh_po loses its
   temperature coefficient in ngspice, so no mix of the two was tried.
-* From 1.62 to 1.98 V the first integrator's time constant fell from 224 to
-  215 ns at ss_cold (an AC probe of the shaper fed at ``pz``), while the
-  unit pairs' gm rose only 1.7%: ibs rises 1.9% through the channel-length
-  modulation of its 10/2 mirror, and the core 1.1%.
-* The lvt 0.42/16 loads of gA and int1 put a mirror pole near 0.8 MHz. With
+* From 1.62 to 1.98 V the first integrator's group delay at 200 kHz fell
+  from 228 to 215 ns at ss_cold (an AC probe of the shaper fed at ``pz``),
+  while the unit pairs' gm rose only 1.7%: ibs rises 1.9% through the
+  channel-length modulation of its 10/2 mirror, and the core about 1%.
+* The lvt 0.42/16 loads of gA and int1 put a mirror pole near 0.8 MHz
+  (estimated from the loads' gm and gate capacitance). With
   0.42/4 loads the peaking time of out1 fell from 0.517 to 0.407 us at tt.
 * The output pair's tail sat at 0.12 V at ss_cold and 1.62 V, below its
   0.21 V saturation voltage. The stage gain fell 10% at 1.62 V and 12% from
@@ -459,15 +460,16 @@ on the pending list with ``out_of_reach`` naming these attempts.
 
 The output stage's gain near 5.6 made its pair, mirrors and amplifier the
 largest shaper contributors (gona, gonb, goa and gob at 78 to 82 e- each at
-tt), compressed 6% at 30 fC and moved with temperature and supply (1.24).
-The steps below were each run with ``linearity``, ``enc`` and ``peaking``
-through ``signoff sim``.
+tt) and moved with temperature and supply (1.24). The steps below were run
+with ``linearity``, ``enc`` and ``peaking`` through ``signoff sim``, and
+with a 3, 15 and 30 fC transient of ``out1``, ``out2`` and ``out`` outside
+CI for the compression of each stage.
 
 * int2 with eight input units against two gave a gain near four, and the
   output stage a gain near 4.2 with Rf at 0.75 of its length and Cf
   enlarged to hold Rf Cf. The ENC fell to 409, 425 and 427 e-, but out2
-  expanded 6% at 30 fC at tt as its feedback pairs compressed, and the INL
-  reached 1.02% at ss_cold.
+  expanded 6% at 30 fC at tt as its feedback pairs compressed, the output
+  stage compressed about 6%, and the INL reached 1.02% at ss_cold.
 * int2's feedback is now one unit pair at twice the unit current (four
   tail units), with six input units: gain near four, linear range about 1.4
   times a unit's, out2 within 1% of linear at 30 fC.
@@ -484,8 +486,8 @@ through ``signoff sim``.
   the supply instead of a quarter, and the pair keeps 0.3 V at ss_cold.
 * The amplifier's nfet mirror is 2/6 instead of 2/2, which
   lowered the ENC by 3 to 4 e-.
-* int1 keeps 14 capacitors and int2 six, so that the codes lie at 7, 13
-  and 1 (1.26).
+* int1 has 14 capacitors instead of 16 and int2 six instead of eight, so
+  that the codes lie at 7, 13 and 1 (1.26).
 * The termination stays gA of unit pairs, whose two sides give 72 and 70 e-
   at tt (section 2). A res_high_po termination would not scale with the
   trim code, so the CR pole would leave the integrators' poles over the
@@ -774,5 +776,5 @@ One whole-channel transient of 12 us with a 4 ns step takes about 7 s at tt
 on one thread, timed outside CI. Since the peaking bench holds the code at
 four ends of temperature and supply, in each mismatch sample too, a whole
 ``signoff run`` of the channel configuration takes about 15 minutes on 8
-cores, and the whole of ``.ci/run`` took 927 s on a clean clone of c601986,
+cores, and the whole of ``.ci/run`` took 798 s on a clean clone of 41f9c71,
 with the same figures as the whole run of 81ff20c.

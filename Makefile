@@ -8,9 +8,12 @@ ENC_RUNS = build/signoff/channel.sim.enc/spec/enc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := $(patsubst %.py,%,$(filter-out cells/netlist.py,$(wildcard cells/*.py)))
 
-.PHONY: all netlists typical noise crossings signoff test pending ci clean
+MAGIC   ?= magic
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists
+.PHONY: all netlists layout typical noise crossings signoff test pending ci clean
+
+all: netlists layout
 
 # generated netlists are rebuilt and must equal the committed ones
 netlists:
@@ -21,6 +24,18 @@ netlists:
 	    cmp -s build/netlists/$$name.spice $$cell.spice || \
 	        { echo "$$cell.spice differs from $$cell.py"; exit 1; }; \
 	done; echo "generated netlists match"
+
+# the preamplifier's layout, from its script
+# Magic leaves a failed script at its prompt and exits 0, so the GDS is removed
+# first and its presence tells that the script ran through.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/preamp.gds build/layout/gate_filter.gds
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl </dev/null > build/layout/magic.log 2>&1; \
+	    if [ ! -f build/layout/preamp.gds ]; then \
+	        grep -i -B2 -A8 "error" build/layout/magic.log | head -40; \
+	        echo "layout/preamp.tcl did not write build/layout/preamp.gds"; exit 1; \
+	    fi; echo "layout written: build/layout/preamp.gds"
 
 # the channel's main job at the typical corner: a 30 fC pulse after trim
 typical: all

@@ -1,6 +1,13 @@
 * loop.sp   preamplifier loop gain at 0 to 30 fC
 .include cells/channel.spice
 
+* Where the preamplifier is signed off alone, the blocks around it are
+* fixtures of this bench, as schematic. The channel's configuration lists them
+* as cells, which replace these copies.
+.include cells/pzc.spice
+.include cells/shaper.spice
+.include cells/bias.spice
+
 * Two copies of the channel share one AC run: copy v takes the probe's voltage
 * injection and copy i its current injection, so the loop gain comes from one
 * plot and the DC loop stays closed. The nodesets keep the operating point off

@@ -41,12 +41,17 @@ def _vectors(time, value):
 # ------------------------------------------------------------------------------
 
 def pulse(time, value, arrival, settle=None):
-    """Peak above baseline, peaking time and undershoot of a positive pulse.
+    """Peak above baseline, peaking time, undershoot and tail of a positive
+    pulse.
 
     The baseline is the mean over the last fifth of the time before the
     charge arrives. The peak is refined by a parabola through the three
     samples around the largest one. Undershoot is the deepest excursion below
-    the baseline after the peak, as a share of the peak, in percent."""
+    the baseline after the peak, as a share of the peak, in percent. The tail
+    is the excursion of larger size, above or below the baseline, from five
+    peaking times after the peak to the end, signed, in percent of the peak;
+    a CR-RC^2 pulse alone has fallen under 0.2 % there. It is zero where the
+    waveform ends before that."""
     time, value = _vectors(time, value)
     if not time[0] < arrival < time[-1]:
         raise MeasureError("arrival time outside the waveform")
@@ -74,11 +79,20 @@ def pulse(time, value, arrival, settle=None):
     lowest = float(numpy.min(value[tail])) if numpy.any(tail) else baseline
     undershoot = max(0.0, baseline - lowest) / amplitude * 100.0
 
+    late = time >= peak_time + 5.0 * (peak_time - arrival)
+    if settle is not None:
+        late &= time <= settle
+    excursion = value[late] - baseline
+    tail_pct = 0.0
+    if excursion.size:
+        tail_pct = float(excursion[numpy.argmax(numpy.abs(excursion))]) / amplitude * 100.0
+
     return {
         "baseline": baseline,
         "amplitude": amplitude,
         "peaking_time": peak_time - arrival,
         "undershoot_pct": undershoot,
+        "tail_pct": tail_pct,
     }
 
 

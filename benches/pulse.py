@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# pulse.py   full scale and pole-zero undershoot at 30 fC
+# pulse.py   full scale and pole-zero tail at 30 fC
 # ------------------------------------------------------------------------------
 import sys
 
@@ -18,7 +18,8 @@ def main():
     shape = channel.pulse()
 
     session.report({"trim_code": trim["code"], "fullscale_v": shape["amplitude"],
-                    "baseline_v": shape["baseline"], "undershoot_pct": shape["undershoot_pct"]})
+                    "baseline_v": shape["baseline"], "undershoot_pct": shape["undershoot_pct"],
+                    "tail_pct": shape["tail_pct"]})
     return 0
 
 

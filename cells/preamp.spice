@@ -2,7 +2,9 @@
 * preamp.spice   charge-sensitive preamplifier, folded cascode
 * ------------------------------------------------------------------------------
 * The input gate is `in` and the feedback pair returns to `fb`. The channel
-* joins them; the loop-gain testbench opens the loop between them.
+* joins them; the loop-gain testbench opens the loop between them. The block is
+* drawn by layout/preamp.tcl and its wire loads come from the extraction, so
+* this schematic carries none.
 .subckt preamp in fb pre vgf inrest preset hold holdb pd pdb ibn ibp vnk vdd vss
 
 * ------------------------------------------------------------------------------
@@ -74,7 +76,12 @@ xml3   ld    lg    vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=
 xmcp   x     vbpc  ld    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24
 
 * compensation at x, 2 pF, crossover near 3.5 MHz with the strip
-xcc    x     vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* MIM units are at most 30 um a side in the kit, so the larger capacitors are
+* split into equal units as drawn.
+xcc1   x     vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcc2   x     vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcc3   x     vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcc4   x     vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ------------------------------------------------------------------------------
 * Output follower
@@ -107,8 +114,12 @@ xdp    ibp   ibp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=
 * device's drain with its full ratio. The filter is bypassed while the preset
 * holds, so the sinks settle with the bias.
 xsgf   ibn   sg    preset vnk vdd vss gate_filter
-xcs1   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcs2   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcs1   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcs2   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcs3   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcs4   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcs5   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcs6   sg    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
 
 * load gate filter, 1.2 Mohm into 10 pF
 * The load gate sits too low for the pseudo-resistor. With a ratio of three
@@ -124,8 +135,14 @@ xrl8   rl7   rl8   vss  sky130_fd_pr__res_high_po_0p35 l=100
 xrl9   rl8   rl9   vss  sky130_fd_pr__res_high_po_0p35 l=100
 xrl10  rl9   rl10  vss  sky130_fd_pr__res_high_po_0p35 l=100
 xrl11  rl10  lg    vss  sky130_fd_pr__res_high_po_0p35 l=100
-xcl1   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcl2   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcl1   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl2   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl3   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl4   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl5   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl6   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl7   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl8   lg    vdd   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xlbp   ibp   preset lg    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gate references, one unit each
@@ -142,7 +159,9 @@ xrbn2  bn2   vss   vss  sky130_fd_pr__res_high_po_0p35 l=13  $ lifts fold above 
 * fold is a high-impedance node now, so noise on the cascode gate reaches the
 * input device's drain capacitance and the input.
 xcgf   vbnc  vbncf preset vnk vdd vss gate_filter
-xccf   vbncf vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xccf1  vbncf vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xccf2  vbncf vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xccf3  vbncf vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
 
 * ------------------------------------------------------------------------------
 * Wake-up
@@ -207,9 +226,4 @@ xmf    fb    vgf   pre   vss  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd
 * feedback capacitor Cf, 400 fF, top plate on the input
 xcf    fb    pre   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* estimated wire loads
-cw_in    in    vss  50f
-cw_fold  fold  vss  80f
-cw_x     x     vss  30f
-cw_src   src   vss  60f
 .ends preamp

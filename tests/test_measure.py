@@ -61,6 +61,30 @@ def test_pulse_overshoot_above_baseline_is_no_undershoot():
     assert shape["undershoot_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
+def test_pulse_tail_of_either_sign():
+    # a step of 2 % of the peak from 8 us on, above and below the baseline;
+    # the CR-RC^2 shape itself adds under 0.2 % there
+    time = grid()
+    step = numpy.where(time > 7.5e-6, 0.008, 0.0)
+    above = measure.pulse(time, crrc2(time) + step, ARRIVAL)
+    below = measure.pulse(time, crrc2(time) - step, ARRIVAL)
+    assert above["tail_pct"] == pytest.approx(2.0, abs=0.2)
+    assert below["tail_pct"] == pytest.approx(-2.0, abs=0.2)
+    assert measure.pulse(time, crrc2(time), ARRIVAL)["tail_pct"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_pulse_tail_takes_the_larger_excursion_in_either_order():
+    time = grid()
+    small = numpy.where((time > 8.5e-6) & (time < 9.5e-6), 0.004, 0.0)
+    large = numpy.where((time > 10.5e-6) & (time < 11.5e-6), -0.008, 0.0)
+    assert measure.pulse(time, crrc2(time) + small + large, ARRIVAL)["tail_pct"] == pytest.approx(-2.0, abs=0.2)
+    early = numpy.where((time > 8.5e-6) & (time < 9.5e-6), -0.008, 0.0)
+    late = numpy.where((time > 10.5e-6) & (time < 11.5e-6), 0.004, 0.0)
+    assert measure.pulse(time, crrc2(time) + early + late, ARRIVAL)["tail_pct"] == pytest.approx(-2.0, abs=0.2)
+    mirrored = measure.pulse(time, crrc2(time) - early - late, ARRIVAL)["tail_pct"]
+    assert mirrored == pytest.approx(2.0, abs=0.2)
+
+
 def test_pulse_negative_going_signal_fails():
     time = grid()
     with pytest.raises(measure.MeasureError):

@@ -10,10 +10,12 @@ Channel design notes
 =====================
 
 Each failure met while the channel was brought up is kept here with its cause
-and fix. Figures name the deck or bench that produced them. Every figure is
-from the schematic netlists, none from an extracted layout or the model.
-Whole runs of ``signoff run signoff/channel.toml`` are named by the commit
-they ran on. The README gives the figures of the whole run of 81ff20c.
+and fix. Figures name the deck or bench that produced them. Items 1.1 to
+1.27 are from the schematic netlists. From item 1.28 on, the preamplifier is
+simulated as extracted from its layout (capacitance only) and the other
+blocks as schematic. No figure is from the model. Whole runs of
+``signoff run signoff/channel.toml`` are named by the commit they ran on. The
+README gives the figures of the CI run of b7d7cec.
 Figures from ``signoff sim`` or from decks run outside CI were taken on the
 design as it stood at that step. Items 1.1 to 1.13 are from the first
 circuit.
@@ -581,15 +583,160 @@ linear 4-bit code with that span (k0 = 13) steps 7.7% at its fast end, more
 than the 5% either side of 1 us that the row allows. The misses are listed
 in ``signoff/pending`` under ``corner_crossings``; no block stopped working.
 
+1.28 Preamplifier layout
+------------------------
+
+The preamplifier is drawn by ``layout/preamp.tcl`` with the kit's device
+generators. One routing channel runs left to right with the nets on metal 2
+tracks. The pfets (power-down header, input array, load, cascode and bias
+diodes), the load filter's eleven 100 um resistors and its eight 25 um MIM
+units sit above it. The nfets, the two gate filters, the wake-up cell, Cf
+with Mf beside it, and the sink units over their resistors sit below it, and
+the filter capacitors of ``sg`` and ``vbncf`` and the compensation
+capacitor hang under the sinks. The input device is one array of 146 fingers
+of 25 um, with a dummy finger at each end tied to ``src``, its gate
+contacted at both ends of every finger. ``src`` runs on two 2 um bars
+through the header's drains and the array's sources. The gate filter
+(``layout/gate_filter.tcl``) and the wake-up and clamp cell
+(``layout/wake.tcl``) are cells of their own with their ports along their
+top edge. The bounding box is 76,855 um2, of which about 14,800 um2 is MIM.
+The extraction in the CI run of b7d7cec holds 3,881 fF of wiring.
+
+The drawing met these failures.
+
+* The kit's ``sky130::via1_draw`` and its kin read the box in internal units,
+  so under ``units microns`` they refused every via and the fingers stayed
+  apart (174 pfets in the layout against 8 in the schematic at the first
+  LVS). The script paints its vias with the same enclosures.
+* The kit's MIM generator stops at 30 um a side. The 50 um, 32 um and
+  larger capacitors of the schematic are now equal units as drawn: 2 pF of
+  compensation as four 16 um units, the ``sg`` and ``vbncf`` filters as six
+  and three 28.9 um units (0.2% over their old area), the load filter as
+  eight 25 um units.
+* Stacked MIM units 0.4 um apart broke the 0.84 um MIM spacing, and via
+  landings within 1.34 um of a MIM broke capm.11. The units now sit 0.9 um
+  apart with their bottom plates joined on metal 3, every top-plate stub
+  rises 1.6 um clear of its MIM before its via, and the gate filter and
+  wake-up pads rise on metal 2 before theirs.
+* The header's and the input array's n-wells sat 1.0 um apart (1.27 um
+  needed); they are 1.3 um apart.
+* Magic leaves a failed script at its prompt and exits 0, so ``make layout``
+  removes the GDS first and fails when the script did not write it again.
+
+``signoff run signoff/preamp.toml`` in the CI run of b7d7cec passed DRC
+(kit deck and Magic) and LVS (136 devices, 15 ports) on the preamplifier,
+and on the gate filter alone, and the loop margin with the preamplifier
+extracted, 71.96 to 75.42 degrees.
+
+1.29 The channel on the extracted preamplifier
+-----------------------------------------------
+
+The table below sets every row of the whole run of 81ff20c (schematic, with
+estimated wire loads) beside the CI run of b7d7cec (preamplifier extracted,
+the other blocks schematic). The worst corner is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Schematic (81ff20c)
+     - Extracted (b7d7cec)
+     - Change
+   * - ``enc``
+     - 432, 450, 442 e-
+     - 456.9, 473.5, 468.4 e-
+     - +5 to +6%
+   * - ``function`` (tt, ss_cold, ff_hot)
+     - 0.547, 0.429, 0.682 V
+     - 0.514, 0.406, 0.636 V
+     - -5 to -7%
+   * - ``peaking_time``
+     - 0.980 to 1.028 us
+     - 0.982 to 1.031 us
+     - about +0.3%
+   * - ``peaking_time_mismatch``
+     - 0.981 to 1.007 us
+     - 0.982 to 1.000 us
+     - 
+   * - ``peaking_time_held``
+     - 0.954 to 1.0517 us
+     - 0.956 to 1.0545 us
+     - still missed at ff_hot, 70 C, 1.62 V
+   * - ``undershoot`` and ``undershoot_mismatch``
+     - 0.18% and 0.31%
+     - 0% and 0%
+     - the tail turned positive
+   * - ``inl``
+     - 0.25%
+     - 0.21%
+     - 
+   * - ``active_power``
+     - 1.056 mW
+     - 1.056 mW
+     - 
+   * - ``powerdown_current``
+     - 0.42 uA
+     - 0.43 uA
+     - 
+   * - ``wakeup`` and ``wakeup_mismatch``
+     - 0.27% and 0.34%
+     - 0.31% and 0.45%
+     - 
+   * - ``preamp_phase_margin``
+     - 71.5 deg
+     - 71.96 deg
+     - 
+   * - ``shaper_phase_margin``
+     - 60.0 deg
+     - 59.96 deg
+     - 
+   * - ``bias_startup``
+     - 8.17 us
+     - 8.17 us
+     - 
+
+The charge gain fell by 6.1% at tt (2.907 to 2.731 uV per electron), and the
+ENC rose with it. Of the 21 fF that the extraction puts between ``fb`` and
+``pre``, about 18 fF is the kit's extraction counting the metal 4 over the
+bottom plate inside Cf as wiring, as if the MIM's top plate did not shield
+it: a lone 14 um MIM extracts with 18 fF between its plates beside the
+device. Cf reads 5% large, so the gain reads about 5% low and the ENC about
+5% high; the pole-zero network, still schematic, keeps the 60 copies of the
+400 fF Cf, so the cancellation is off by the same 5%. The ``pulse`` bench's
+``tail_pct``, the largest excursion from five peaking times after the peak
+to the end, is -0.13% (tt), -0.15% (ss_cold) and -0.12% (ff_hot) on the
+preamplifier's schematic of b7d7cec, which carries no wire loads
+(``signoff sim`` of the pulse bench outside CI), and +0.24%, +0.20% and
++0.37% on the extracted preamplifier in the CI run, +0.15 to +0.51% over
+the mismatch samples. The undershoot rows see no excursion below the
+baseline, so they read 0. The extraction effect is listed in
+``signoff/pending`` under ``kit_extraction``.
+
+The input node carries 412 fF of wiring, 169 fF of it to ``src`` and 169 fF
+to ``fold``, nearly all inside the input array. Against the 10 pF strip and the input device's
+gate of about the same size it adds about 2% to the input capacitance. The
+folding node carries 700 fF, 404 fF of it to ``src``, against the 80 fF that
+the schematic estimated. The NMOS cascode's share rose from 70 to 93 e- at
+tt (its two extracted fingers, 66 e- each, mostly flicker). Its gate noise
+moves ``fold``, and ``fold`` now reaches the input through 169 fF of wiring
+beside the input device's own drain capacitance; that path is the likely
+one, but no run separated it. With the loop margin and the shaper's rows
+nearly unchanged, no row moved across its limit. The ENC now lies 7 to 24
+e- above the 450 e- that revision 2 aimed at and 126 e- under the limit.
+
 2. Noise by block
 =================
 
 The tables below give the electrons rms of each block at the trimmed code,
-from the ``.noise`` run of the ``enc`` bench at each corner in the whole run
-of 81ff20c (the same bench as ``make noise CORNER=...``, schematic
-netlists). The parts add up to the bench's ENC in root-sum-square.
+from the ``.noise`` run of the ``enc`` bench at each corner in the CI run of
+b7d7cec (the same bench as ``make noise CORNER=...``), with the
+preamplifier extracted and the other blocks schematic. The parts add up to
+the bench's ENC in root-sum-square. The extracted preamplifier's devices
+carry Magic's names: at tt its largest are Mf (``x199``, 98.9 e-) and the
+two fingers of the NMOS cascode (``x174`` and ``x304``, 66.0 e- each).
 
-2.1 tt (1.8 V, 27 C), code 7, 2.907 uV per electron
+2.1 tt (1.8 V, 27 C), code 7, 2.731 uV per electron
 ---------------------------------------------------
 
 The breakdown at tt is listed below.
@@ -606,22 +753,22 @@ The breakdown at tt is listed below.
      - Total
    * - shaper
      - 215
-     - 309.5
-     - 79.3
+     - 329.4
+     - 84.3
      - 0.0
-     - 319.5
+     - 340.1
    * - preamp
-     - 112
-     - 229.2
-     - 127.4
+     - 328
+     - 234.3
+     - 142.2
      - 0.0
-     - 262.2
+     - 274.1
    * - bias
      - 299
-     - 81.5
-     - 60.5
+     - 91.6
+     - 63.1
      - 0.0
-     - 101.5
+     - 111.2
    * - detector
      - 0
      - 0.0
@@ -630,24 +777,24 @@ The breakdown at tt is listed below.
      - 73.6
    * - pzc
      - 62
-     - 13.0
+     - 13.8
      - 1.0
      - 0.0
-     - 13.0
+     - 13.8
    * - testbench
      - 6
-     - 6.4
+     - 6.5
      - 0.0
      - 0.0
-     - 6.4
+     - 6.5
    * - all
-     - 694
-     - 394.0
-     - 161.8
+     - 910
+     - 414.8
+     - 177.0
      - 73.6
-     - 432.2
+     - 456.9
 
-2.2 ss_cold (1.62 V, 0 C), code 13, 2.311 uV per electron
+2.2 ss_cold (1.62 V, 0 C), code 13, 2.188 uV per electron
 ---------------------------------------------------------
 
 The breakdown at ss_cold is listed below.
@@ -664,49 +811,49 @@ The breakdown at ss_cold is listed below.
      - Total
    * - shaper
      - 215
-     - 334.2
-     - 91.4
+     - 353.1
+     - 96.6
      - 0.0
-     - 346.5
+     - 366.0
    * - preamp
-     - 112
-     - 228.8
-     - 131.6
+     - 328
+     - 234.2
+     - 147.6
      - 0.0
-     - 264.0
+     - 276.8
    * - bias
      - 299
-     - 63.7
-     - 51.4
+     - 70.5
+     - 53.6
      - 0.0
-     - 81.8
+     - 88.6
    * - detector
      - 0
      - 0.0
      - 0.0
-     - 74.2
-     - 74.2
+     - 74.3
+     - 74.3
    * - pzc
      - 62
-     - 12.8
-     - 1.0
+     - 13.5
+     - 1.1
      - 0.0
-     - 12.8
+     - 13.5
    * - testbench
      - 6
-     - 6.5
+     - 6.6
      - 0.0
      - 0.0
-     - 6.5
+     - 6.6
    * - all
-     - 694
-     - 410.3
-     - 168.3
-     - 74.2
-     - 449.6
+     - 910
+     - 429.8
+     - 184.4
+     - 74.3
+     - 473.5
 
-2.3 ff_hot (1.98 V, 70 C), code 1, 3.616 uV per electron
---------------------------------------------------------
+2.3 ff_hot (1.98 V, 70 C), code 1, 3.37 uV per electron
+-------------------------------------------------------
 
 The breakdown at ff_hot is listed below.
 
@@ -722,60 +869,54 @@ The breakdown at ff_hot is listed below.
      - Total
    * - shaper
      - 215
-     - 300.9
-     - 72.6
+     - 322.9
+     - 77.9
      - 0.0
-     - 309.5
+     - 332.1
    * - preamp
-     - 112
-     - 245.2
-     - 126.6
+     - 328
+     - 249.5
+     - 140.7
      - 0.0
-     - 275.9
+     - 286.5
    * - bias
      - 299
-     - 108.2
-     - 73.6
+     - 122.5
+     - 76.9
      - 0.0
-     - 130.9
+     - 144.6
    * - detector
      - 0
      - 0.0
      - 0.0
-     - 75.7
-     - 75.7
+     - 75.8
+     - 75.8
    * - pzc
      - 62
-     - 17.0
-     - 1.2
+     - 18.3
+     - 1.3
      - 0.0
-     - 17.1
+     - 18.3
    * - testbench
      - 6
-     - 6.5
+     - 6.6
      - 0.0
      - 0.0
-     - 6.5
+     - 6.6
    * - all
-     - 694
-     - 403.3
-     - 163.5
-     - 75.7
-     - 441.7
-
-The largest single devices at tt are Mf (99 e-, its channel noise at the
-1 nA leakage), the two 96-unit tails of the degenerated output pair (80 and
-74 e-: with a tail at each source their noise is differential), the first
-integrator and gA pairs (67 to 73 e-), the folding cascode (70 e-) and the
-bias core's NMOS reference (69 e-). The testbench line holds the bench's own
-supply and pin resistors.
+     - 910
+     - 426.5
+     - 178.3
+     - 75.8
+     - 468.4
 
 3. Simulation time
 ==================
 
 One whole-channel transient of 12 us with a 4 ns step takes about 7 s at tt
 on one thread, timed outside CI. Since the peaking bench holds the code at
-four ends of temperature and supply, in each mismatch sample too, a whole
-``signoff run`` of the channel configuration takes about 15 minutes on 8
-cores, and the whole of ``.ci/run`` took 798 s on a clean clone of 41f9c71,
-with the same figures as the whole run of 81ff20c.
+four ends of temperature and supply, in each mismatch sample too, the
+channel configuration's rows took 1124 s on 8 cores in the CI run of
+b7d7cec. The whole of ``.ci/run``, with the layout, the preamplifier's
+configuration (DRC, LVS, extraction, its loop row and its planted fault) and
+the channel's planted fault, took 1204 s on a clean clone of b7d7cec.

@@ -280,3 +280,52 @@ finding and what the built circuit shows.
        resistors about 140 e-, and the termination, now two units wide,
        about 70 e- for each side of its pair.
      - ``make noise`` at every corner
+
+5. Findings on the preamplifier layout
+======================================
+
+The drawn preamplifier was checked against its schematic and its
+extraction. The table below holds each finding; figures are from the CI run
+of b7d7cec.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LY1
+     - The kit's extraction counts metal 4 over metal 3 inside every MIM as
+       wiring. Across Cf that is about 18 fF of the 21 fF between ``fb``
+       and ``pre``, so every extracted figure sees Cf 5% large. That is
+       most of the 6.1% lower charge gain at tt and of the 5 to 6% higher
+       ENC, and it turns the pole-zero tail to +0.20 to +0.37% where the
+       schematic undershoots.
+     - moderate
+     - None in the design, which keeps the drawn 400 fF that the pole-zero
+       copies match. The effect is stated with the figures and listed in
+       ``signoff/pending`` (``kit_extraction``).
+     - ``preamp.wiring_fF``, ``pulse.tail_pct``, design notes 1.29
+   * - LY2
+     - The input node carries 412 fF of wiring, 169 fF of it to ``fold``,
+       nearly all inside the input array, and ``fold`` carries 700 fF
+       against an estimate of 80 fF.
+     - minor
+     - Accepted. The gate is contacted at both ends of every 25 um finger
+       to keep its resistance low, and the ENC is judged with these loads.
+     - ``enc`` at every corner
+   * - LY3
+     - Only capacitance is extracted, so the resistance from ``vdd``
+       through the header to ``src`` is not simulated beyond the header
+       itself, and any part of it degenerates the input device.
+     - minor
+     - ``src`` runs on two 2 um bars through every source stripe, and the
+       header's sources reach ``vdd`` through three via stacks. No run
+       checks the resistance.
+     - none; stated here
+
+Mf is drawn beside Cf with the generator's own orientation, the one the 60
+pole-zero copies must have when the pole-zero network is drawn.

@@ -7,7 +7,10 @@ feedback and an lvt output follower is followed by a MOS pole-zero
 network, a CR-RC² gm-C shaper with a 4-bit peaking-time trim and a
 constant-gm bias with start-up, power-down and a defined wake-up. Every block is a SPICE subcircuit on the sky130A kit,
 hand-written, or typed out by a script beside it where the netlist is
-regular.
+regular. The preamplifier, with its feedback network, is also drawn in Magic
+by `layout/preamp.tcl` with the kit's device generators
+([layout](doc/preamp_layout.png)), and the channel is judged with it
+extracted.
 
 ```
            +---- Cf ----+                  +---- Cz = 60 Cf -----------+
@@ -22,40 +25,57 @@ regular.
 ## 1. Results
 
 The table below holds every row of the specification as the sign-off command
-judged it in the whole run of `signoff run signoff/channel.toml` on commit
-81ff20c, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high) and
-ff_hot (ff, 1.98 V, 70 C, R and C low), with 10 fixed-seed mismatch samples
-at tt where a row asks for them. Every figure comes from the schematic
-netlists with junction areas and estimated wire loads. No block is drawn yet,
-so no figure is from an extracted layout, and none is from the model. The
+judged it in the CI run of commit b7d7cec (`signoff run` on
+`signoff/channel.toml` and `signoff/preamp.toml`), at tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C, R and C high) and ff_hot (ff, 1.98 V, 70 C, R and
+C low), with 10 fixed-seed mismatch samples at tt where a row asks for them.
+Every channel figure is on the preamplifier as extracted from its layout
+(capacitance only), with the pole-zero network, the shaper and the bias as
+schematic netlists with junction areas and estimated wire loads. The sign-off
+command labels such a mixed run "schematic". No figure is from the model. The
 worst corner is given.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| ENC (`enc`) | at most 600 e- | 450 e- | ss_cold (432 at tt, 442 at ff_hot) | met on the schematic, the extracted preamplifier is not built yet |
-| ENC stretch (`enc_stretch`) | at most 350 e- | 450 e- | ss_cold | stretch, not met |
-| Peaking time after trim (`peaking_time`) | 0.95 to 1.05 us | 0.980 to 1.028 us | tt to ff_hot | met |
-| Peaking time after trim, mismatch (`peaking_time_mismatch`) | 0.95 to 1.05 us | 0.981 to 1.007 us | tt, 10 samples | met |
-| Peaking time at code 8, before trim (`peaking_time_untrimmed`) | reported | 0.816 to 1.113 us | ff_hot to ss_cold | reported |
-| Peaking time held at 0 and 70 C and 1.62 and 1.98 V (`peaking_time_held`, own row) | 0.95 to 1.05 us | 0.954 to 1.052 us | ff_hot at 70 C and 1.62 V | not met, out of reach after three attempts, pending |
-| Full scale at 30 fC, typical (`function_tt`) | 0.15 to 1.0 V | 0.547 V | tt | met |
-| Full scale at 30 fC (`function`) | 0.12 to 1.0 V | 0.429 to 0.682 V | ss_cold to ff_hot | met |
-| Pole-zero undershoot at 30 fC (`undershoot`) | at most 2 % | 0.18 % | ss_cold | met |
-| Undershoot, mismatch (`undershoot_mismatch`) | at most 2 % | 0.31 % | tt, 10 samples | met |
-| INL, 0 to 30 fC (`inl`) | at most 1 % | 0.25 % | ss_cold | met |
+| ENC (`enc`) | at most 600 e- | 473.5 e- | ss_cold (456.9 at tt, 468.4 at ff_hot) | met, preamplifier extracted |
+| ENC stretch (`enc_stretch`) | at most 350 e- | 473.5 e- | ss_cold | stretch, not met |
+| Peaking time after trim (`peaking_time`) | 0.95 to 1.05 us | 0.982 to 1.031 us | tt to ff_hot | met |
+| Peaking time after trim, mismatch (`peaking_time_mismatch`) | 0.95 to 1.05 us | 0.982 to 1.000 us | tt, 10 samples | met |
+| Peaking time at code 8, before trim (`peaking_time_untrimmed`) | reported | 0.818 to 1.115 us | ff_hot to ss_cold | reported |
+| Peaking time held at 0 and 70 C and 1.62 and 1.98 V (`peaking_time_held`, own row) | 0.95 to 1.05 us | 0.956 to 1.0545 us | ff_hot at 70 C and 1.62 V | not met, out of reach after three attempts, pending |
+| Full scale at 30 fC, typical (`function_tt`) | 0.15 to 1.0 V | 0.514 V | tt | met |
+| Full scale at 30 fC (`function`) | 0.12 to 1.0 V | 0.406 to 0.636 V | ss_cold to ff_hot | met |
+| Pole-zero undershoot at 30 fC (`undershoot`) | at most 2 % | 0 % | every corner | met; the tail lies above the baseline, +0.20 to +0.37 % (`pulse.tail_pct`) |
+| Undershoot, mismatch (`undershoot_mismatch`) | at most 2 % | 0 % | tt, 10 samples | met; tail +0.15 to +0.51 % |
+| INL, 0 to 30 fC (`inl`) | at most 1 % | 0.21 % | ss_cold | met |
 | Active power (`active_power`) | at most 1.2 mW | 1.056 mW | tt | met |
-| Power-down current (`powerdown_current`) | at most 1 uA | 0.42 uA | ff_hot | met |
-| Wake-up error at 20 us (`wakeup`) | at most 1 % | 0.27 % | ss_cold | met |
-| Wake-up error, mismatch (`wakeup_mismatch`, own row) | at most 1 % | 0.34 % | tt, 10 samples | met |
-| Preamplifier phase margin, 0 to 30 fC (`preamp_phase_margin`) | at least 55 deg | 71.5 deg | ss_cold | met |
-| Shaper loop phase margin (`shaper_phase_margin`) | at least 55 deg | 60.0 deg | ss_cold | met |
+| Power-down current (`powerdown_current`) | at most 1 uA | 0.43 uA | ff_hot | met |
+| Wake-up error at 20 us (`wakeup`) | at most 1 % | 0.31 % | ss_cold | met |
+| Wake-up error, mismatch (`wakeup_mismatch`, own row) | at most 1 % | 0.45 % | tt, 10 samples | met |
+| Preamplifier phase margin, 0 to 30 fC (`preamp_phase_margin`) | at least 55 deg | 71.96 deg | ss_cold | met |
+| Shaper loop phase margin (`shaper_phase_margin`) | at least 55 deg | 59.96 deg | ss_cold | met |
 | Bias start-up (`bias_startup`) | at most 10 us | 8.17 us | ss_cold | met |
 | Model against transistors (`model_agreement`) | at most 3 % | not run | | no model yet, pending |
 
-The noise of each block at each corner is in `doc/design_notes.rst`
-(`make noise`), and the crossings of the ranges (`make crossings`) in its item
-1.27. Rows that are not met stand in `signoff/pending` with their reason,
-together with the parts not built yet.
+The drawn preamplifier alone (`signoff/preamp.toml`, SIGNOFF PASS in the same
+run) is listed below.
+
+| Item | Figure |
+|---|---|
+| DRC, kit KLayout deck and Magic | no violation (preamp and gate filter) |
+| LVS, Magic and netgen | 136 devices and 15 ports match (preamp), 11 and 6 (gate filter) |
+| Area, bounding box | 76,855 um2 |
+| Wiring capacitance, extracted | 3,881 fF |
+| Loop margin with the preamplifier extracted (`loop_phase_margin`, own row) | 71.96 to 75.42 deg, at least 55 |
+
+The kit's extraction counts metal 4 over metal 3 inside each MIM as wiring,
+which makes Cf read 5% large: the extracted charge gain is about 5% low and
+the ENC about 5% high (`kit_extraction` in `signoff/pending`, design notes
+1.29). The noise of each block at each corner is in `doc/design_notes.rst`
+(`make noise`), with the change of every figure from schematic to extraction
+(1.29) and the crossings of the ranges (`make crossings`, 1.27, on the
+schematic of 81ff20c). Rows that are not met stand in `signoff/pending` with
+their reason, together with the parts not built yet.
 
 ## 2. Use
 
@@ -66,9 +86,10 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 | Command | What it does |
 |---|---|
 | `make typical` | the channel's main job at the typical corner: a 30 fC pulse after trim, through `signoff sim` |
+| `make layout` | draws the preamplifier in Magic from `layout/preamp.tcl` into `build/layout/` (also part of every target that simulates) |
 | `make noise CORNER=tt` | the enc bench at one corner (tt, ss_cold or ff_hot) through `signoff sim`, then its noise in electrons by block and by device, split into thermal, flicker and shot, also left in the run folder as `noise_breakdown.txt` |
 | `make crossings` | each block's shortest bench and the channel's pulse, enc and peaking at the crossings of the ranges (`benches/crossings.toml`), once, outside CI; the last results are in `doc/design_notes.rst`, 1.27 |
-| `.ci/run` | what CI runs: installs what it needs, rebuilds the generated netlists, runs `signoff run` on every configuration in `signoff/`, the own tests, and prints `signoff/pending` and its run time |
+| `.ci/run` | what CI runs: installs what it needs, rebuilds the generated netlists and the layout, runs `signoff run` on every configuration in `signoff/` (the channel and the drawn preamplifier, each with its planted fault), the own tests, and prints `signoff/pending` and its run time |
 
 Other targets: `make signoff`, `make test` and `make pending`.
 
@@ -77,7 +98,8 @@ Other targets: `make signoff`, `make test` and `make pending`.
 | Path | Contents |
 |---|---|
 | `cells/` | preamp, pzc, shaper, bias and gate_filter subcircuits, the top level `channel.spice`, and beside them the scripts that write the regular netlists (`bias.py`, `pzc.py`, `shaper.py`, with `netlist.py`) |
+| `layout/` | Magic Tcl of the preamplifier (`preamp.tcl`) and of its gate filter and wake-up cells |
 | `benches/` | ngspice decks, bench scripts, the measurement code and `crossings.toml`, the configuration of `make crossings` |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | tests of the measurement code |
-| `doc/` | review record (`design_review.rst`), design notes (`design_notes.rst`) and the records of attempts at rows out of reach (`attempts/`) |
+| `signoff/` | the configurations of the channel and of the drawn preamplifier, the copy of the locked limits and the pending list |
+| `tests/` | tests of the measurement code, and the planted faults (`tests/faults/`) |
+| `doc/` | review record (`design_review.rst`), design notes (`design_notes.rst`), the records of attempts at rows out of reach (`attempts/`), and the layout plot with its script (`preamp_layout.png`, `preamp_layout.py`) |

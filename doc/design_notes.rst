@@ -591,9 +591,9 @@ generators. One routing channel runs left to right with the nets on metal 2
 tracks. The pfets (power-down header, input array, load, cascode and bias
 diodes), the load filter's eleven 100 um resistors and its eight 25 um MIM
 units sit above it. The nfets, the two gate filters, the wake-up cell, Cf
-with Mf beside it, and the sink units over their resistors sit below it, and
-the filter capacitors of ``sg`` and ``vbncf`` and the compensation
-capacitor hang under the sinks. The input device is one array of 146 fingers
+with Mf beside it, and the sink units over their resistors sit below it.
+The filter capacitors of ``sg`` and ``vbncf`` hang under the sinks, and the
+compensation capacitor under the NMOS cascode and the follower. The input device is one array of 146 fingers
 of 25 um, with a dummy finger at each end tied to ``src``, its gate
 contacted at both ends of every finger. ``src`` runs on two 2 um bars
 through the header's drains and the array's sources. The gate filter
@@ -614,8 +614,8 @@ The drawing met these failures.
   and three 28.9 um units (0.2% over their old area), the load filter as
   eight 25 um units.
 * Stacked MIM units 0.4 um apart broke the 0.84 um MIM spacing, and via
-  landings within 1.34 um of a MIM broke capm.11. The units now sit 0.9 um
-  apart with their bottom plates joined on metal 3, every top-plate stub
+  landings within 1.34 um of a MIM broke capm.11. The MIM layers of stacked
+  units now sit 0.9 um apart with the bottom plates joined on metal 3, every top-plate stub
   rises 1.6 um clear of its MIM before its via, and the gate filter and
   wake-up pads rise on metal 2 before theirs.
 * The header's and the input array's n-wells sat 1.0 um apart (1.27 um

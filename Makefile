@@ -11,7 +11,7 @@ GENERATED := $(patsubst %.py,%,$(filter-out cells/netlist.py,$(wildcard cells/*.
 MAGIC   ?= magic
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout typical noise crossings signoff test pending ci clean
+.PHONY: all netlists layout typical noise crossings model-params model-sweeps plots signoff test pending ci clean
 
 all: netlists layout
 
@@ -68,6 +68,24 @@ crossings: all
 	    grep -E "^($$bench|row) " build/crossings/$$bench.log; \
 	    [ $$status -le 1 ] || failed=1; \
 	done; exit $$failed
+
+# the model bench at the three corners, for its parameter files, outside CI
+# A missed row is a result; a bench that could not run fails the target.
+MODEL_RUNS = build/model/bench
+model-params: all
+	@$(SIGNOFF) sim signoff/channel.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	    --out $(MODEL_RUNS) > build/model-params.log 2>&1; status=$$?; \
+	    grep -E "^(model|row) " build/model-params.log; \
+	    [ $$status -le 1 ] || { tail -20 build/model-params.log; exit 1; }
+
+# long sweeps on the model: linearity at 1 fC steps, peaking time against
+# code, pulse trains at rising rate; the results are in build/model/sweeps.txt
+model-sweeps: model-params
+	$(PYTHON) benches/model_sweeps.py $(MODEL_RUNS) build/model
+
+# the datasheet's plots, from the last sign-off run and the model sweeps
+plots:
+	$(PYTHON) doc/plots.py build/signoff/channel build/model/peaking_code.txt
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -32,7 +32,7 @@ vtrim3 trim3 0 {vdd}
 * copy v
 cdetector_v in_v 0 10p
 bleak_v 0 in_v i = 1n*exp({qstate}*1e-15/(400f*8.617333e-5*(temper+273.15)))
-xchannel_v in_v fb_v out_v pd trim0 trim1 trim2 trim3 vdd_v 0 channel_core
+xchannel_v in_v fb_v pz_v pz_v out_v pd trim0 trim1 trim2 trim3 vdd_v 0 channel_core
 vprobe_v fb_v in_v dc 0 ac 1
 iprobe_v 0 fb_v dc 0 ac 0
 cload_v out_v 0 1p
@@ -40,7 +40,7 @@ cload_v out_v 0 1p
 * copy i
 cdetector_i in_i 0 10p
 bleak_i 0 in_i i = 1n*exp({qstate}*1e-15/(400f*8.617333e-5*(temper+273.15)))
-xchannel_i in_i fb_i out_i pd trim0 trim1 trim2 trim3 vdd_i 0 channel_core
+xchannel_i in_i fb_i pz_i pz_i out_i pd trim0 trim1 trim2 trim3 vdd_i 0 channel_core
 vprobe_i fb_i in_i dc 0 ac 0
 iprobe_i 0 fb_i dc 0 ac 1
 cload_i out_i 0 1p

@@ -26,6 +26,7 @@ DECK = """* channel testbench
 
 .param vsupply={vdd}
 .param charge=15f
+.param leakage=1n
 .param bit0=0 bit1=0 bit2=0 bit3=1
 .param pdlevel=0 enable=1u
 .param start={start}
@@ -36,7 +37,7 @@ rsupply supply vdd 0.5
 
 * detector, the leakage source doubling as the input of the noise analysis
 cdetector in 0 10p
-ileak 0 in dc 1n ac 1
+ileak 0 in dc {{leakage}} ac 1
 icharge 0 in pulse(0 {{charge/20n}} {{start}} 2n 2n 18n 1)
 
 * control pins
@@ -52,20 +53,21 @@ rtrim2 trim2source trim2 1k
 rtrim3 trim3source trim3 1k
 
 * channel and load
-xchannel in out pd trim0 trim1 trim2 trim3 vdd 0 channel
+{channel}
 cload out 0 1p
 {extra}
 .end
 """
 
 
+CHANNEL = "xchannel in out pd trim0 trim1 trim2 trim3 vdd 0 channel"
 PD_SOURCE = "pwl(0 {pdlevel*vsupply} {enable} {pdlevel*vsupply} {enable+10n} 0)"
 
 
-def write_deck(path, corner, pd_source=PD_SOURCE, extra=""):
+def write_deck(path, corner, pd_source=PD_SOURCE, extra="", channel=CHANNEL):
     text = DECK.format(header=corner["header"], netlist=corner["netlist"], root=session.ROOT,
                        vdd=corner["vdd"], start="%.6g" % (ARRIVAL - 11e-9),
-                       pd_source=pd_source, extra=extra)
+                       pd_source=pd_source, extra=extra, channel=channel)
     with open(path, "w") as deck:
         deck.write(text)
     return path

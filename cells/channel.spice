@@ -2,20 +2,20 @@
 * channel.spice   top level of the charge-readout channel
 * ------------------------------------------------------------------------------
 .subckt channel in out pd trim0 trim1 trim2 trim3 vdd vss
-xcore in in out pd trim0 trim1 trim2 trim3 vdd vss channel_core
+xcore in in pz pz out pd trim0 trim1 trim2 trim3 vdd vss channel_core
 .ends channel
 
 * ------------------------------------------------------------------------------
-* Channel with the preamplifier's input node in two parts
+* Channel with the input and the shaper input each in two parts
 * ------------------------------------------------------------------------------
-* The loop-gain bench joins in and fb through its probe. Everywhere else they
-* are one net.
-.subckt channel_core in fb out pd trim0 trim1 trim2 trim3 vdd vss
+* The loop-gain bench joins in and fb through its probe, and the model bench
+* joins pz and pzs through a current probe. Everywhere else they are one net.
+.subckt channel_core in fb pz pzs out pd trim0 trim1 trim2 trim3 vdd vss
 
 * blocks
 xpreamp  in  fb  pre  vgf  inrest preset hold holdb pd  pdb  ibn  ibp  vnk vdd  vss  preamp
 xpzc     pre pz  vgf  vcas holdb vss                    pzc
-xshaper  pz  out vpz  pd   pdb ibs  trim0 trim1 trim2 trim3 vdd vss shaper
+xshaper  pzs out vpz  pd   pdb ibs  trim0 trim1 trim2 trim3 vdd vss shaper
 xbias    pd  pdb preset hold ibn  ibp  ibs vgf  vcas  vpz   inrest vnk vdd  vss  bias
 
 * estimated wire loads between the blocks, metal 2 and 3 at 0.1 to 0.2 fF/um

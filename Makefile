@@ -11,7 +11,7 @@ GENERATED := $(patsubst %.py,%,$(filter-out cells/netlist.py,$(wildcard cells/*.
 MAGIC   ?= magic
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout typical noise crossings model-params model-sweeps plots signoff test pending ci clean
+.PHONY: all netlists layout typical noise crossings model-params model-sweeps fault-model plots signoff test pending ci clean
 
 all: netlists layout
 
@@ -82,6 +82,17 @@ model-params: all
 # code, pulse trains at rising rate; the results are in build/model/sweeps.txt
 model-sweeps: model-params
 	$(PYTHON) benches/model_sweeps.py $(MODEL_RUNS) build/model
+
+# the planted wake-up fault on a copy, through the model and wakeup benches at
+# tt, outside CI
+FAULT_COPY = build/fault_copy
+fault-model:
+	@rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	@git ls-files | tar cf - -T - | tar xf - -C $(FAULT_COPY)
+	@cd $(FAULT_COPY) && patch -s -p1 < $(CURDIR)/tests/faults/hold_delay_short.patch && $(MAKE) -s all
+	@cd $(FAULT_COPY) && $(SIGNOFF) sim signoff/channel.toml model wakeup --corner tt --samples 0 \
+	    > ../fault-model.log 2>&1; status=$$?; grep -E "^(model|wakeup|row) " ../fault-model.log; \
+	    [ $$status -le 1 ]
 
 # the datasheet's plots, from the last sign-off run and the model sweeps
 plots:

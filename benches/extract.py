@@ -11,6 +11,17 @@ import numpy
 from measure import MeasureError, _vectors
 
 
+def _figures(first, second, least, names):
+    """Two equal 1-D float vectors of least points or more, all finite."""
+    first = numpy.asarray(first, dtype=float)
+    second = numpy.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < least:
+        raise MeasureError("need %d or more %s in pairs" % (least, names))
+    if not (numpy.all(numpy.isfinite(first)) and numpy.all(numpy.isfinite(second))):
+        raise MeasureError("%s hold nan or inf" % names)
+    return first, second
+
+
 def _window(time, value, start, stop):
     time, value = _vectors(time, value)
     if not start < stop:
@@ -84,6 +95,44 @@ def fast_ratio(charge_out, charge_in, ratio_dc, elapsed, tau_decay):
 # Shaper
 # ------------------------------------------------------------------------------
 
+def half_width(time, value, baseline):
+    """Width of a positive pulse at half its height above baseline, between
+    the first and last samples at or above that level, each moved to the
+    crossing by linear interpolation."""
+    time, value = _vectors(time, value)
+    height = float(numpy.max(value)) - baseline
+    if not height > 0:
+        raise MeasureError("pulse does not rise above its baseline")
+    level = baseline + height / 2
+    above = numpy.nonzero(value >= level)[0]
+    first, last = int(above[0]), int(above[-1])
+    if first == 0 or last == time.size - 1:
+        raise MeasureError("pulse is cut off by the ends of the waveform")
+
+    def crossing(inside, outside):
+        fraction = (level - value[outside]) / (value[inside] - value[outside])
+        return time[outside] + fraction * (time[inside] - time[outside])
+
+    return float(crossing(last, last + 1) - crossing(first, first - 1))
+
+
+def pole_count(width_ratio, least=2, most=10):
+    """Number of equal real poles whose response to a charge impulse has the
+    nearest ratio of half width to peaking time."""
+    if not (math.isfinite(width_ratio) and width_ratio > 0 and 2 <= least < most):
+        raise MeasureError("width ratio must be a positive number")
+    best = None
+    for poles in range(least, most + 1):
+        order = poles - 1
+        x = numpy.linspace(0.0, 8.0 * order + 20.0, 200001)
+        shape = (x / order) ** order * numpy.exp(order - x)
+        above = x[shape >= 0.5]
+        ratio = (above[-1] - above[0]) / order
+        if best is None or abs(ratio - width_ratio) < best[0]:
+            best = (abs(ratio - width_ratio), poles)
+    return best[1]
+
+
 def trim_law(tau_low, tau_high, code_low=0, code_high=15):
     """Offset k0 of tau = tau_unit / (k0 + code), from the time constants at
     two codes."""
@@ -97,12 +146,7 @@ def trim_law(tau_low, tau_high, code_low=0, code_high=15):
 def compression(linear, peaks):
     """Coefficients c2, c3 of peak = v (1 + c2 v + c3 v^2), v the linear
     peak, by least squares over two or more pairs."""
-    linear = numpy.asarray(linear, dtype=float)
-    peaks = numpy.asarray(peaks, dtype=float)
-    if linear.ndim != 1 or linear.shape != peaks.shape or linear.size < 2:
-        raise MeasureError("need two or more linear peaks with one measured peak each")
-    if not (numpy.all(numpy.isfinite(linear)) and numpy.all(numpy.isfinite(peaks))):
-        raise MeasureError("peaks hold nan or inf")
+    linear, peaks = _figures(linear, peaks, 2, "linear and measured peaks")
     if numpy.any(linear <= 0) or numpy.any(peaks <= 0):
         raise MeasureError("peaks must be positive")
     if numpy.unique(linear).size != linear.size:
@@ -161,12 +205,7 @@ def wake_settling(time, offset, enable, band, first, second):
 
 def largest_error_pct(model, reference):
     """Largest |model - reference| / |reference| over pairs, in percent."""
-    model = numpy.asarray(model, dtype=float)
-    reference = numpy.asarray(reference, dtype=float)
-    if model.ndim != 1 or model.shape != reference.shape or model.size < 1:
-        raise MeasureError("need one model figure for each reference figure")
-    if not (numpy.all(numpy.isfinite(model)) and numpy.all(numpy.isfinite(reference))):
-        raise MeasureError("figures hold nan or inf")
+    model, reference = _figures(model, reference, 1, "model and reference figures")
     if numpy.any(reference == 0):
         raise MeasureError("reference figure is zero")
     return float(numpy.max(numpy.abs(model - reference) / numpy.abs(reference)) * 100.0)

@@ -94,14 +94,18 @@ def block_runs(channel, code):
     baseline = measure.pulse(time, quiet["out"], arrival)["baseline"]
 
     # shaper, driven at pz with the fast charge of the front end
+    # The real chain has more poles than CR-RC^2 (output stage, mirrors), so the
+    # model's count of equal poles is the one whose pulse has the same width.
     time, values = run(pzcharge=ratio_cap * SMALL)
     shape = measure.pulse(time, values["out"], arrival)
     gain = shape["amplitude"] / (ratio_cap * SMALL)
-    tau = shape["peaking_time"] / 2
+    width = extract.half_width(time, values["out"], shape["baseline"])
+    poles = extract.pole_count(width / shape["peaking_time"])
+    tau = shape["peaking_time"] / (poles - 1)
     ends = []
     for end_code in (measure.CODE_MIN, measure.CODE_MAX):
         time, values = run(pzcharge=ratio_cap * SMALL, run_code=end_code)
-        ends.append(measure.pulse(time, values["out"], arrival)["peaking_time"] / 2)
+        ends.append(measure.pulse(time, values["out"], arrival)["peaking_time"] / (poles - 1))
     k0 = extract.trim_law(ends[0], ends[1], measure.CODE_MIN, measure.CODE_MAX)
 
     linear, peaks = [], []
@@ -115,7 +119,7 @@ def block_runs(channel, code):
     return {
         "baseline": baseline, "gain": gain, "ratio_cap": ratio_cap, "ratio_dc": ratio_dc,
         "leakage": rest, "tau_rise": tau_rise, "tau_decay": tau_decay,
-        "tau_unit": tau * (k0 + code), "k0": k0,
+        "tau_unit": tau * (k0 + code), "k0": k0, "poles": poles,
         "compress2": compress2, "compress3": compress3,
     }
 

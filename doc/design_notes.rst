@@ -725,6 +725,96 @@ one, but no run separated it. With the loop margin and the shaper's rows
 nearly unchanged, no row moved across its limit. The ENC now lies 7 to 24
 e- above the 450 e- that revision 2 aimed at and 126 e- under the limit.
 
+1.30 Behavioural model and its bench
+------------------------------------
+
+``model/channel.sv`` is a real-number model of the channel: the charge moves
+onto Cf with ``tau_rise``, Mf empties Cf with a current exponential in its
+charge, the pole-zero network passes ``ratio_cap`` times the input charge at
+once and ``ratio_dc - ratio_cap`` times Mf's current after it, a chain of
+equal shaper poles follows the trim as 1/(k0 + code), and a polynomial
+compresses the output. The ``model`` bench takes every parameter from block runs of the
+channel on transistors at the corner. The top level splits the shaper input
+into ``pz`` and ``pzs``, so the bench reads the pole-zero current through a
+0 V probe and can drive the shaper at ``pzs`` with a current pulse, as the
+pole-zero network does. The bench met these failures.
+
+* The pole-zero current at rest, over the 1 nA of the detector, gave a copy
+  ratio of 95 at ff_hot and a fast ratio of 30, and the model peaked 41% low
+  there (``signoff sim`` of the bench's first version, outside CI). Mf's
+  rest current also carries the junction leakage of the input node, 0.6 nA
+  at 70 C. The copy ratio now comes from two operating points
+  whose detector leakage differs by 1 nA (58.9 at ff_hot), and Mf's rest
+  current is the probe current over that ratio (1.62 nA at ff_hot).
+* Mf decays with 29 us at tt, against the 11 us that Cf Ut over 1 nA gives.
+  A filtered vgf that follows ``pre`` through the capacitance of the 61
+  gates on it would slow the decay so, but no run separated the cause. The
+  model takes the decay time from ``pre`` and sets the exponent's scale to
+  the rest current times it.
+* The probe current drifts slowly in the first microseconds of a run from
+  the operating point, so the front-end figures are taken from the
+  difference to a run without charge.
+* The wake-up fit through two points failed at ss_cold, where the output
+  baseline offset did not fall between 20 and 40 us after enable. The
+  baseline offset is now fitted by least squares over 15 to 40 us after
+  enable, and a flat offset gives a zero step.
+* ``wake_delay`` was first the time to settle within 2% of full scale. Under
+  a slow wake-up that exceeds 20 us, so the model dropped the 20 us pulse as
+  charge that arrives during the preset. It is now the end of the preset's
+  swing (the output within 20% of full scale), 8.7 to 14.8 us.
+* With three equal poles, the CR-RC² of the plan, the model's pulse was
+  1.64 times as wide at half height as its peaking time, against 1.17 for
+  the transistors at tt (the ``pulses.txt`` of the CI run of 56fae9e). The
+  peaks agreed within 0.56%, but a pulse train piled up in the model much
+  earlier than in the channel. The output stage and the mirrors add poles
+  of their own, so the model now takes the number of equal poles whose
+  pulse has the shaper's ratio of half width to peaking time, from the same
+  run that gives the gain.
+
+In the ``signoff sim`` of the model bench at 56fae9e (the code of the CI
+run of that commit, preamplifier extracted) the model's peak lies within
+0.37% (tt), 0.56% (ss_cold) and 0.37% (ff_hot) of the transistors at 5, 15
+and 30 fC, and its peaking time within 0.34 to 0.64%. The fast ratio is
+54.7 to 55.7 against a copy ratio of 58.9 to 59.2, so the pole-zero
+network passes about 6% more charge through Mz than through Cz. That is the
+positive tail of the ``pulse`` bench. Cf reads 5% large in the extraction
+(1.29). The other 2 to 3% were not separated.
+
+1.31 The planted fault that moves the model
+-------------------------------------------
+
+The specification asks for a circuit fault that moves a figure of the
+model. Three slips were planted on copies of the project and run through
+``signoff sim`` of the ``wakeup`` bench at the three corners, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Slip
+     - Wake-up error
+     - Result
+   * - Mf replica ``xmr`` in the bias drawn ten times wide (w=20)
+     - 0.06 to 0.38%
+     - not caught
+   * - Input replica of the keep-alive with 18 sinks instead of 6
+     - 0.13 to 0.47%
+     - not caught
+   * - Hold delay drawn with one resistor segment instead of eleven
+     - 5.8 to 15.1%
+     - caught at every corner
+
+The preset drives ``pre`` and vgf to ground and ``in`` to the replica, then
+lets Mf remove a small excess, so neither replica's level reaches the
+wake-up. The short hold delay ends the vgf filter's bypass about a tenth as
+long after the hold as designed. It is planted as ``hold_delay_short`` on
+the ``wakeup`` row. With it at tt, the model bench's wake-up parameters move
+from a step of +48.1 mV with 3.6 us to -24.7 mV with 36.0 us, and the
+model's own wake-up error from 0.31% to 1.77% (``signoff sim`` of the model
+bench on a copy of 56fae9e with the patch, outside CI). The transistors'
+error at 20 us is 5.8% there. The model holds the baseline's settling but
+not the gain's, so it shows a part of that error.
+
 2. Noise by block
 =================
 

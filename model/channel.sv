@@ -13,12 +13,14 @@ module channel #(
     timeunit 1ns;
     timeprecision 1ps;
 
+    localparam int POLES_MAX = 10;
+
     real nan = $bitstoreal(64'h7ff8_0000_0000_0000);
 
     // figures of the circuit
     real baseline, pd_level, gain;
     real ratio_cap, ratio_dc, leakage;
-    real tau_rise, tau_decay, tau_unit, k0;
+    real tau_rise, tau_decay, tau_unit, k0, poles;
     real compress2, compress3;
     real wake_delay, wake_step, wake_tau;
     real q_s;
@@ -26,9 +28,8 @@ module channel #(
     // states
     real q_in = 0.0;
     real q_f  = 0.0;
-    real y1   = 0.0;
-    real y2   = 0.0;
-    real y3   = 0.0;
+    real y [1:POLES_MAX];
+    int  n;
 
     // values of the present step
     real moved, i_t, i_mf, tau_f, i_pz;
@@ -40,6 +41,15 @@ module channel #(
 
     function automatic real now();
         return $realtime / 1s;
+    endfunction
+
+    // peak of the response of n equal poles to a unit charge, times tau
+    function automatic real peak_shape(input int n);
+        real shape;
+        shape = $exp(-(n - 1.0));
+        for (int k = 1; k < n; k++)
+            shape = shape * (n - 1.0) / k;
+        return shape;
     endfunction
 
     function automatic real max0(input real x);
@@ -72,6 +82,7 @@ module channel #(
         tau_decay  = nan;
         tau_unit   = nan;
         k0         = nan;
+        poles      = nan;
         compress2  = nan;
         compress3  = nan;
         wake_delay = nan;
@@ -104,6 +115,7 @@ module channel #(
             else if (name == "tau_decay")  tau_decay  = value;
             else if (name == "tau_unit")   tau_unit   = value;
             else if (name == "k0")         k0         = value;
+            else if (name == "poles")      poles      = value;
             else if (name == "compress2")  compress2  = value;
             else if (name == "compress3")  compress3  = value;
             else if (name == "wake_delay") wake_delay = value;
@@ -125,6 +137,7 @@ module channel #(
         if (tau_decay  != tau_decay)  missing = {missing, " tau_decay"};
         if (tau_unit   != tau_unit)   missing = {missing, " tau_unit"};
         if (k0         != k0)         missing = {missing, " k0"};
+        if (poles      != poles)      missing = {missing, " poles"};
         if (compress2  != compress2)  missing = {missing, " compress2"};
         if (compress3  != compress3)  missing = {missing, " compress3"};
         if (wake_delay != wake_delay) missing = {missing, " wake_delay"};
@@ -134,6 +147,9 @@ module channel #(
             $fatal(1, "channel: %s: missing%s", file, missing);
 
         // charge scale of Mf in weak inversion
+        n = $rtoi(poles);
+        if (poles != n || n < 2 || n > POLES_MAX)
+            $fatal(1, "channel: %s: poles must be a whole number from 2 to %0d", file, POLES_MAX);
         q_s = leakage * tau_decay;
     endtask
 
@@ -171,9 +187,8 @@ module channel #(
         if (pd !== 1'b0) begin
             q_in = 0.0;
             q_f  = 0.0;
-            y1   = 0.0;
-            y2   = 0.0;
-            y3   = 0.0;
+            for (int k = 1; k <= POLES_MAX; k++)
+                y[k] = 0.0;
             v    = 0.0;
         end else if (!$isunknown(trim) && !$isunknown(strike)) begin
             // input node onto Cf
@@ -192,10 +207,10 @@ module channel #(
             // shaper poles
             tau      = tau_unit / (k0 + trim);
             fraction = 1.0 - $exp(-STEP / tau);
-            y1       = y1 + (i_pz - y1) * fraction;
-            y2       = y2 + (y1 - y2) * fraction;
-            y3       = y3 + (y2 - y3) * fraction;
-            v        = gain * ($exp(2.0) * tau / 2.0) * y3;
+            y[1]     = y[1] + (i_pz - y[1]) * fraction;
+            for (int k = 2; k <= n; k++)
+                y[k] = y[k] + (y[k - 1] - y[k]) * fraction;
+            v        = gain * tau / peak_shape(n) * y[n];
         end
 
         // output, the baseline offset held until the channel takes charge

@@ -123,7 +123,7 @@ module channel_tb;
         repeat (5000) begin
             #1;
             deviation = deviation + magnitude(out - dut.pd_level);
-            ok        = ok && dut.q_in == 0.0 && dut.y3 == 0.0;
+            ok        = ok && dut.q_in == 0.0 && dut.y[dut.n] == 0.0;
         end
         check("powerdown_strike", deviation == 0.0 && ok,
               $sformatf("out moved by %g V in all, states cleared %0d", deviation, ok));
@@ -164,7 +164,7 @@ module channel_tb;
         expected = dut.gain * dut.ratio_cap * 0.1e-15;
         check("peak_small", magnitude(peak_small / expected - 1.0) < 0.015,
               $sformatf("peak %g V, expected %g V", peak_small, expected));
-        expected = 2.0 * tau_at(8) + dut.tau_rise;
+        expected = (dut.poles - 1.0) * tau_at(8) + dut.tau_rise;
         check("peaking_time", magnitude(peak_time / expected - 1.0) < 0.05,
               $sformatf("peaking time %g s, expected %g s", peak_time, expected));
 
@@ -207,12 +207,12 @@ module channel_tb;
               $sformatf("tail %g V after 10 us, peak %g V", tail, peak_30fc));
 
         // With x = q_f / q_s, Mf empties Cf as e^-x = 1 - (1 - e^-x0) e^(-t / tau_decay),
-        // and the shaper passes that slow current about 3 tau + tau_rise late. A 2%
+        // and the shaper passes that slow current about poles tau + tau_rise late. A 2%
         // mismatch leaves under 0.1% of the peak here at 30 fC, because Mf runs
         // fast while x is large, so the tail is judged against this figure.
         remaining = 1.0 - (1.0 - $exp(-30e-15 / residual.q_s))
-                        * $exp(-(10e-6 - 3.0 * tau_at(8) - residual.tau_rise) / residual.tau_decay);
-        residual_expected = residual.gain * ($exp(2.0) * tau_at(8) / 2.0)
+                        * $exp(-(10e-6 - residual.poles * tau_at(8) - residual.tau_rise) / residual.tau_decay);
+        residual_expected = residual.gain * tau_at(8) / residual.peak_shape(residual.n)
                           * (residual.ratio_dc - residual.ratio_cap) * residual.leakage * (1.0 / remaining - 1.0);
         check("pz_residual", magnitude(residual_tail / residual_expected - 1.0) < 0.05,
               $sformatf("tail %g V after 10 us, expected %g V", residual_tail, residual_expected));

@@ -86,6 +86,40 @@ def test_fast_ratio_refuses_zero_charge():
 # Shaper
 # ------------------------------------------------------------------------------
 
+def poles_pulse(time, poles, tau, arrival=2e-6, height=0.3, baseline=0.6):
+    order = poles - 1
+    t = numpy.clip(time - arrival, 0, None) / tau
+    return baseline + height * (t / order) ** order * numpy.exp(order - t)
+
+
+def test_half_width_of_known_pulse():
+    # three poles: half width 1.6973 times the peaking time of 2 tau
+    time = numpy.arange(0, 12e-6, 1e-9)
+    width = extract.half_width(time, poles_pulse(time, 3, 0.5e-6), 0.6)
+    assert width == pytest.approx(1.6973 * 1e-6, rel=1e-3)
+
+
+def test_half_width_refuses_cut_pulse():
+    time = numpy.arange(0, 2.5e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        extract.half_width(time, poles_pulse(time, 3, 0.5e-6), 0.6)
+
+
+@pytest.mark.parametrize("poles", [3, 5, 7])
+def test_pole_count_recovers_known_order(poles):
+    time = numpy.arange(0, 20e-6, 1e-9)
+    tau = 1e-6 / (poles - 1)
+    width = extract.half_width(time, poles_pulse(time, poles, tau), 0.6)
+    assert extract.pole_count(width / 1e-6) == poles
+
+
+def test_pole_count_refuses_garbled_ratio():
+    with pytest.raises(MeasureError):
+        extract.pole_count(float("nan"))
+    with pytest.raises(MeasureError):
+        extract.pole_count(-1.2)
+
+
 def test_trim_law_known_offset():
     k0, unit = 27.0, 16e-6
     assert extract.trim_law(unit / k0, unit / (k0 + 15)) == pytest.approx(k0, rel=1e-9)

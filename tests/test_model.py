@@ -96,13 +96,15 @@ def expected_peak(figures, charge, trim, arrival, enable):
     time = numpy.arange(0.0, 20 * tau, step)
 
     # shaper response to a charge impulse at pz, 1 at its peak
-    shaper = (time / tau) ** 2 * numpy.exp(2 - time / tau) / 4
+    order = int(figures["poles"]) - 1
+    shaper = (time / tau / order) ** order * numpy.exp(order - time / tau)
     rise = numpy.exp(-time / tau_rise) / tau_rise
     shape = numpy.convolve(shaper, rise)[: time.size] * step
     index = int(numpy.argmax(shape))
 
     v = figures["gain"] * figures["ratio_cap"] * charge * shape[index]
-    level = figures["wake_step"] * math.exp(-(arrival + time[index] - enable) / figures["wake_tau"])
+    held = max(0.0, arrival + time[index] - enable - figures["wake_delay"])
+    level = figures["wake_step"] * math.exp(-held / figures["wake_tau"])
     return figures["baseline"] + level + v * (1 + figures["compress2"] * v + figures["compress3"] * v * v)
 
 
@@ -140,3 +142,35 @@ def test_bench_rejects_bad_stimulus(images, tmp_path, lines):
     result = run(images["channel_bench"], "+params=" + PARAMS, "+stimulus=%s" % stimulus,
                  "+wave=%s" % (tmp_path / "wave.txt"))
     assert result.returncode != 0
+
+
+def test_bench_five_poles(images, tmp_path):
+    # the same channel with five equal poles peaks at 4 tau
+    params = tmp_path / "params.txt"
+    params.write_text("".join(line.replace("poles        3", "poles        5")
+                              for line in open(PARAMS)))
+    wave = tmp_path / "wave.txt"
+    result = run(images["channel_bench"], "+params=%s" % params, "+stimulus=" + STIMULUS, "+wave=%s" % wave)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    data = numpy.loadtxt(wave)
+    time, out = data[:, 0], data[:, 1]
+    figures = {words[0]: float(words[1]) for words in read_pairs(str(params))}
+    assert figures["poles"] == 5
+    events = [(float(words[0]), words[1], float(words[2])) for words in read_pairs(STIMULUS)]
+    enable = next(when for when, kind, value in events if kind == "pd" and value == 0)
+    arrival, charge = next((when, value) for when, kind, value in events if kind == "charge")
+    trim = [value for when, kind, value in events if kind == "trim" and when <= arrival][-1]
+
+    tau = figures["tau_unit"] / (figures["k0"] + trim)
+    assert out.max() == pytest.approx(expected_peak(figures, charge, trim, arrival, enable), rel=2e-3)
+    assert time[numpy.argmax(out)] - arrival == pytest.approx(4 * tau + figures["tau_rise"], rel=0.03)
+
+
+def test_model_refuses_fractional_poles(images, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("".join(line.replace("poles        3", "poles        3.5")
+                              for line in open(PARAMS)))
+    result = run(images["channel_reset_tb"], "+params=%s" % params)
+    assert result.returncode != 0
+    assert "poles must be a whole number" in result.stdout + result.stderr

@@ -91,6 +91,11 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 | `make crossings` | each block's shortest bench and the channel's pulse, enc and peaking at the crossings of the ranges (`benches/crossings.toml`), once, outside CI; the last results are in `doc/design_notes.rst`, 1.27 |
 | `.ci/run` | what CI runs: installs what it needs, rebuilds the generated netlists and the layout, runs `signoff run` on every configuration in `signoff/` (the channel and the drawn preamplifier, each with its planted fault), the own tests, and prints `signoff/pending` and its run time |
 
+| `make model-params` | the `model` bench at the three corners through `signoff sim`, outside CI, which leaves each corner's `model_params.txt` under `build/model/bench/` |
+| `make model-sweeps` | the long sweeps on the model with those parameters: linearity at 1 fC steps, peaking time against code, trains of pulses at rising rate; results in `build/model/sweeps.txt` |
+| `make fault-model` | the planted fault `hold_delay_short` on a copy of the project, through the `model` and `wakeup` benches at tt |
+| `make plots` | the datasheet's plots from the last sign-off run and the model sweeps (needs Debian's python3-matplotlib) |
+
 Other targets: `make signoff`, `make test` and `make pending`.
 
 ## 3. Contents
@@ -101,5 +106,6 @@ Other targets: `make signoff`, `make test` and `make pending`.
 | `layout/` | Magic Tcl of the preamplifier (`preamp.tcl`) and of its gate filter and wake-up cells |
 | `benches/` | ngspice decks, bench scripts, the measurement code and `crossings.toml`, the configuration of `make crossings` |
 | `signoff/` | the configurations of the channel and of the drawn preamplifier, the copy of the locked limits and the pending list |
-| `tests/` | tests of the measurement code, and the planted faults (`tests/faults/`) |
-| `doc/` | review record (`design_review.rst`), design notes (`design_notes.rst`), the records of attempts at rows out of reach (`attempts/`), and the layout plot with its script (`preamp_layout.png`, `preamp_layout.py`) |
+| `model/` | the real-number SystemVerilog model of the channel (`channel.sv`), its self-checking testbench, its reset test and the bench driver that the `model` bench runs in Icarus |
+| `tests/` | tests of the measurement code and of the model, their inputs (`tests/cases/`), and the planted faults (`tests/faults/`) |
+| `doc/` | the datasheet (`datasheet.rst`) with its plots and their scripts (`plots.py`, `preamp_layout.py`), review record (`design_review.rst`), design notes (`design_notes.rst`) and the records of attempts at rows out of reach (`attempts/`) |

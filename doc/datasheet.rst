@@ -154,11 +154,12 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands in ``signoff/pending``.
 
 The table below holds every row as the sign-off command judged it in the CI
-run of b7d7cec, against the specification's limits. The preamplifier is
+run of c5bd9f3, against the specification's limits. The preamplifier is
 extracted from its layout (capacitance only), and the pole-zero network, the
 shaper and the bias are schematic netlists with junction areas and estimated
-wire loads. The sign-off command labels such a mixed run "schematic". No
-figure in the table is from the model. The worst corner is given.
+wire loads. The sign-off command labels such a mixed run "schematic". Only
+the model's agreement row compares the behavioural model with the
+transistors. The worst corner is given.
 
 .. list-table::
    :header-rows: 1
@@ -174,121 +175,130 @@ figure in the table is from the model. The worst corner is given.
      - at most 600 e-
      - 473.5 e-
      - ss_cold (456.9 e- at tt, 468.4 e- at ff_hot)
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - ENC stretch (``enc_stretch``)
      - at most 350 e-
      - 473.5 e-
      - ss_cold
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - not met. A stretch row is printed and gates nothing.
    * - Peaking time after trim (``peaking_time``)
      - 0.95 to 1.05 us
      - 0.982 to 1.031 us
      - tt to ff_hot
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - Peaking time after trim, mismatch (``peaking_time_mismatch``)
      - 0.95 to 1.05 us
      - 0.982 to 1.000 us
      - tt, 10 samples
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - Peaking time at code 8, before trim (``peaking_time_untrimmed``)
      - reported
      - 0.818 to 1.115 us
      - ff_hot to ss_cold
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
+     - reported
+   * - Peaking time at code 8, before trim, mismatch
+       (``peaking_time_untrimmed_mismatch``)
+     - reported
+     - 0.930 to 0.996 us
+     - tt, 10 samples
+     - CI run of c5bd9f3, preamplifier extracted
      - reported
    * - Peaking time held at 0 and 70 C and 1.62 and 1.98 V
        (``peaking_time_held``, own row)
      - 0.95 to 1.05 us
      - 0.956 to 1.0545 us
      - ff_hot at 70 C and 1.62 V
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - not met, out of reach after three recorded attempts (design notes
-       1.24). The fast corner's code step of 6.25% and res_high_po's +2.4%
-       from 27 to 70 C leave no room for the supply term. Listed in
-       ``signoff/pending``.
+       1.24 and 1.32). At the fast corner the code sits at 1.0116 us at
+       27 C and 1.8 V, and res_high_po's +2.4% from 27 to 70 C and the
+       supply term take it past 1.05 us. Listed in ``signoff/pending``.
    * - Full scale at 30 fC, typical (``function_tt``)
      - 0.15 to 1.0 V
      - 0.514 V
      - tt
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - Full scale at 30 fC (``function``)
      - 0.12 to 1.0 V
      - 0.406 to 0.636 V
      - ss_cold to ff_hot
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - Pole-zero undershoot at 30 fC (``undershoot``)
      - at most 2%
      - 0%
      - every corner
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met. The tail lies above the baseline, +0.20 to +0.37%
        (``pulse.tail_pct``).
    * - Undershoot, mismatch (``undershoot_mismatch``)
      - at most 2%
      - 0%
      - tt, 10 samples
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met, with a tail of +0.15 to +0.51%
    * - INL, 0 to 30 fC (``inl``)
      - at most 1%
      - 0.21%
      - ss_cold
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - Active power (``active_power``)
      - at most 1.2 mW
      - 1.056 mW
      - tt
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - Power-down current (``powerdown_current``)
      - at most 1 uA
      - 0.43 uA
      - ff_hot
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - Wake-up error at 20 us (``wakeup``)
      - at most 1%
      - 0.31%
      - ss_cold
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - Wake-up error, mismatch (``wakeup_mismatch``, own row)
      - at most 1%
      - 0.45%
      - tt, 10 samples
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - Preamplifier phase margin, 0 to 30 fC (``preamp_phase_margin``)
      - at least 55 deg
      - 71.96 deg
      - ss_cold
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - Shaper loop phase margin (``shaper_phase_margin``)
      - at least 55 deg
      - 59.96 deg
      - ss_cold
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
    * - Bias start-up (``bias_startup``)
      - at most 10 us
      - 8.17 us
      - ss_cold
-     - CI run of b7d7cec, preamplifier extracted
+     - CI run of c5bd9f3, preamplifier extracted
      - met
-   * - Model against transistors (``model_agreement``)
+   * - Model against transistors, peak at 5, 15 and 30 fC
+       (``model_agreement``)
      - at most 3%
-     - see section 8
-     - tt, ss_cold, ff_hot
-     - model against transistors
-     - pending, listed in ``signoff/pending``
+     - 0.73%
+     - ss_cold (0.52% at tt, 0.51% at ff_hot)
+     - CI run of c5bd9f3, model against the transistors with the
+       preamplifier extracted
+     - met (section 8)
 
 The kit's extraction counts metal 4 over metal 3 inside each MIM as wiring,
 which makes Cf read 5% large. The extracted charge gain is therefore about
@@ -317,7 +327,7 @@ The target of 0.994 us lies near the centre of the drift over 0 to 70 C
 (design notes 1.26). The benches run this search inside their own ngspice
 session, so a mismatch sample keeps its draw.
 
-The trimmed codes of the CI run of b7d7cec are listed below (design notes
+The trimmed codes of the CI run of c5bd9f3 are listed below (design notes
 section 2).
 
 .. list-table::
@@ -342,22 +352,22 @@ fast corner for mismatch and drift (design notes 1.26).
 
 Trimmed at the corner's own supply and temperature, the peaking time lies
 between 0.982 and 1.031 us, and before trim at code 8 it spans 0.818 to
-1.115 us (CI run of b7d7cec). With the code held, the peaking time at the
+1.115 us (CI run of c5bd9f3). With the code held, the peaking time at the
 four ends of 0 to 70 C and 1.62 to 1.98 V spans 0.956 to 1.0545 us (CI run
-of b7d7cec, preamplifier extracted). The own row ``peaking_time_held`` is
+of c5bd9f3, preamplifier extracted). The own row ``peaking_time_held`` is
 therefore not met, at ff_hot, 70 C and 1.62 V only, and stays in
 ``signoff/pending`` as out of reach after three recorded attempts
-(``doc/attempts/``). At ff_hot the code is 1, so one code is a step of
-6.25% and the value at 27 C and 1.8 V may lie 3.1% from the target.
-res_high_po's +2.4% from 27 to 70 C and the supply's +1.5% from 1.8 to
-1.62 V then take the peaking time past 1.05 us (design notes 1.24). A
-smaller step at the fast end would need a larger k0, and the span would then
-no longer cover the process corners.
+(``doc/attempts/``). At ff_hot the code is 1 and the peaking time at 27 C
+and 1.8 V is 1.0116 us, 1.8% above the target. res_high_po's +2.4% from 27
+to 70 C and the supply's +1.5% from 1.8 to 1.62 V then take it past 1.05 us
+(design notes 1.24). One code moves the peaking time by 2.3 to 3.6%, not by
+the 6.25% of one unit pair in 16, because the untrimmed poles of the chain
+dilute the trim (design notes 1.32).
 
 6. Power-down and wake-up
 =========================
 
-While ``pd`` is low the channel draws 1.056 mW at tt (CI run of b7d7cec).
+While ``pd`` is low the channel draws 1.056 mW at tt (CI run of c5bd9f3).
 With ``pd`` high the bias core and its start-up are off, the start-up's
 sensing branch is open, and a power-down header opens the input device's
 source while the folding node is held low. The shaper's signal nodes are
@@ -365,7 +375,7 @@ held at vpz. A keep-alive reference keeps the input replica and the vgf
 replica running, and ``in`` is tied a little above its rest level while
 ``pre`` and vgf are clamped to ground, so the detector leakage has a path
 through the whole power-down. The supply current in power-down is
-0.43 uA at ff_hot (CI run of b7d7cec), against the specification's 1 uA.
+0.43 uA at ff_hot (CI run of c5bd9f3), against the specification's 1 uA.
 
 When ``pd`` falls, two timers charge from copies of the load reference, so
 they start only once the bias runs. The sequence is listed below with the
@@ -395,10 +405,10 @@ run outside CI).
 
 A 30 fC pulse 20 us after enable peaks within 0.31% of its settled absolute
 value at ss_cold, the worst corner, and within 0.45% over 10 mismatch
-samples at tt (CI run of b7d7cec), against the specification's 1%. No row
+samples at tt (CI run of c5bd9f3), against the specification's 1%. No row
 covers charge that arrives earlier than 20 us after enable. The bias starts
 within 8.17 us at ss_cold, from a supply ramp and from enable (CI run of
-b7d7cec).
+c5bd9f3).
 
 7. Noise
 ========
@@ -407,7 +417,7 @@ The ENC is the ``.noise`` output of the ``enc`` bench, integrated at
 ``out`` from 1 kHz to 100 MHz and divided by the charge gain, at the
 trimmed code. The detector's 2qI is added through the input-referred
 transfer of the same run, because the leakage source is ideal and silent.
-The figures at each corner are listed below (CI run of b7d7cec, preamplifier
+The figures at each corner are listed below (CI run of c5bd9f3, preamplifier
 extracted, design notes section 2).
 
 .. list-table::
@@ -667,28 +677,41 @@ difference of the three, in percent of the transistors' peak, and the row
 bench also reports the largest peaking-time difference
 (``model.tp_error_pct``) and the model's own wake-up error, a 30 fC pulse
 20 us after enable against its settled peak
-(``model.model_wakeup_error_pct``), which no row limits. The agreement per corner is listed below.
+(``model.model_wakeup_error_pct``), which no row limits. The agreement at
+each corner in the CI run of c5bd9f3 is listed below, beside the transistors'
+own wake-up error from the ``wakeup`` bench of the same run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 14 18 18 12 18 20
 
    * - Corner
-     - Peak amplitude (``model_agreement``)
-     - Peaking time
+     - Peak, largest difference (``model_agreement``)
+     - Peaking time, largest difference
+     - Poles
      - Model wake-up error
+     - Transistors' wake-up error
    * - tt
-     - from the CI run
-     - from the CI run
-     - from the CI run
+     - 0.52%
+     - 0.41%
+     - 5
+     - 0.31%
+     - 0.18%
    * - ss_cold
-     - from the CI run
-     - from the CI run
-     - from the CI run
+     - 0.73%
+     - 0.48%
+     - 5
+     - 0.06%
+     - 0.31%
    * - ff_hot
-     - from the CI run
-     - from the CI run
-     - from the CI run
+     - 0.51%
+     - 0.55%
+     - 5
+     - 0.73%
+     - 0.16%
+
+The model holds the settling of the output baseline after enable, but not
+that of the gain, so its wake-up error is no prediction of the channel's.
 
 The pulses of the transistors (preamplifier extracted) and of the model at
 tt are plotted below, each above its own baseline.
@@ -702,6 +725,15 @@ for CI. ``doc/plots.py`` (``make plots``) writes the three plots of this
 datasheet from a sign-off run folder and the model's sweep.
 
 .. image:: peaking_code.png
+
+The sweeps that are too long for CI run on the model (``make
+model-sweeps``), with the parameters of the CI run of c5bd9f3. The model's
+INL over 1 to 30 fC at 1 fC steps is 0.146% at tt, 0.218% at ss_cold and
+0.174% at ff_hot, and one code moves its peaking time by 2.3 to 3.6%. In a
+train of 20 pulses of 15 fC the last pulse peaks 0.64 to 0.74% high at
+100 kHz, 2.2 to 2.8% high at 300 kHz, and at 1 MHz the pulses pile up
+(+42 to +49%). These are model figures, and no transistor run checked the
+trains. Design notes 1.32 hold the whole record.
 
 9. Layout
 =========
@@ -727,7 +759,7 @@ orientation, the one that the 60 pole-zero copies must have when the
 pole-zero network is drawn.
 
 The drawn preamplifier alone (``signoff/preamp.toml``, SIGNOFF PASS in the
-CI run of b7d7cec) is listed below.
+CI run of c5bd9f3) is listed below.
 
 .. list-table::
    :header-rows: 1

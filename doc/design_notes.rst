@@ -13,9 +13,10 @@ Each failure met while the channel was brought up is kept here with its cause
 and fix. Figures name the deck or bench that produced them. Items 1.1 to
 1.27 are from the schematic netlists. From item 1.28 on, the preamplifier is
 simulated as extracted from its layout (capacitance only) and the other
-blocks as schematic. No figure is from the model. Whole runs of
+blocks as schematic. Items 1.30 to 1.32 add the behavioural model, and
+every figure from the model says so. Whole runs of
 ``signoff run signoff/channel.toml`` are named by the commit they ran on. The
-README gives the figures of the CI run of b7d7cec.
+README gives the figures of the CI run of c5bd9f3.
 Figures from ``signoff sim`` or from decks run outside CI were taken on the
 design as it stood at that step. Items 1.1 to 1.13 are from the first
 circuit.
@@ -771,21 +772,22 @@ pole-zero network does. The bench met these failures.
   pulse has the shaper's ratio of half width to peaking time, from the same
   run that gives the gain.
 
-In the ``signoff sim`` of the model bench at 56fae9e (the code of the CI
-run of that commit, preamplifier extracted) the model's peak lies within
-0.37% (tt), 0.56% (ss_cold) and 0.37% (ff_hot) of the transistors at 5, 15
-and 30 fC, and its peaking time within 0.34 to 0.64%. The fast ratio is
-54.7 to 55.7 against a copy ratio of 58.9 to 59.2, so the pole-zero
-network passes about 6% more charge through Mz than through Cz. That is the
-positive tail of the ``pulse`` bench. Cf reads 5% large in the extraction
-(1.29). The other 2 to 3% were not separated.
+In the CI run of c5bd9f3 the model's peak lies within 0.52% (tt), 0.73%
+(ss_cold) and 0.51% (ff_hot) of the transistors at 5, 15 and 30 fC, and
+its peaking time within 0.41 to 0.55%, with five equal poles at every
+corner. The fast ratio is 54.7 to 55.7 against a copy ratio of 58.9 to
+59.2, so the pole-zero network passes about 6% more charge through Mz than
+through Cz. That is the positive tail of the ``pulse`` bench. Cf reads 5%
+large in the extraction (1.29). The other 2 to 3% were not separated.
 
 1.31 The planted fault that moves the model
 -------------------------------------------
 
 The specification asks for a circuit fault that moves a figure of the
-model. Three slips were planted on copies of the project and run through
-``signoff sim`` of the ``wakeup`` bench at the three corners, outside CI.
+model. Three slips were planted on copies of the tree between 305a9e7 and
+56fae9e and run through ``signoff sim`` of the ``wakeup`` bench at the
+three corners, outside CI. The third is kept as a patch, and the CI run of
+56fae9e gave the same 5.8 to 15.1% for its ``hold_delay_short`` fault.
 
 .. list-table::
    :header-rows: 1
@@ -810,10 +812,68 @@ wake-up. The short hold delay ends the vgf filter's bypass about a tenth as
 long after the hold as designed. It is planted as ``hold_delay_short`` on
 the ``wakeup`` row. With it at tt, the model bench's wake-up parameters move
 from a step of +48.1 mV with 3.6 us to -24.7 mV with 36.0 us, and the
-model's own wake-up error from 0.31% to 1.77% (``signoff sim`` of the model
-bench on a copy of 56fae9e with the patch, outside CI). The transistors'
-error at 20 us is 5.8% there. The model holds the baseline's settling but
+model's own wake-up error from 0.31% to 1.77% (``make fault-model`` on
+c5bd9f3, outside CI, against the CI run of c5bd9f3). The transistors' error
+at 20 us is 5.8% there. The model holds the baseline's settling but
 not the gain's, so it shows a part of that error.
+
+1.32 Sweeps on the model
+------------------------
+
+``make model-sweeps`` runs the model bench at the three corners through
+``signoff sim`` for its parameters, then the model in Icarus. The results
+of its run on c5bd9f3 are listed below. They are model figures. The
+parameters are those of the CI run of c5bd9f3 to every digit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Sweep
+     - tt, code 7
+     - ss_cold, code 13
+     - ff_hot, code 1
+   * - INL over 1 to 30 fC at 1 fC steps
+     - 0.146%
+     - 0.218%
+     - 0.174%
+   * - Peaking time at codes 0 and 15, 15 fC
+     - 1.233 and 0.804 us
+     - 1.455 and 0.949 us
+     - 1.068 and 0.695 us
+   * - Step of one code
+     - 2.34 to 3.60%
+     - 2.35 to 3.61%
+     - 2.35 to 3.62%
+   * - Last of 20 pulses of 15 fC at 100 kHz, peak against an isolated one
+     - +0.68%
+     - +0.64%
+     - +0.74%
+   * - The same at 300 kHz
+     - +2.36%
+     - +2.24%
+     - +2.77%
+   * - The same at 1 MHz
+     - +42.9%
+     - +42.3%
+     - +49.3%
+   * - Baseline before the last pulse at 100 kHz, 300 kHz and 1 MHz
+     - +1.5, +7.7 and +348 mV
+     - +1.2, +6.0 and +278 mV
+     - +2.1, +12.3 and +455 mV
+
+The linearity agrees with the transistors' seven charges in the CI run
+(0.11 to 0.21%). One code moves the peaking time by 2.3 to 3.6%, which is
+the shaper's own law through its end codes (k0 near 27 at every corner),
+not the 6.25% of one unit pair in 16 that note 1.24 gives for the fast end.
+The output stage and the mirrors keep poles that the code does not scale,
+so the code's share of the peaking time is diluted. Up to 30 kHz a train
+moves the peak by less than 0.2%. In the model the average signal current
+reaches ``pz`` through the copies, as the leakage does, and the chain
+passes it to the output as a baseline shift, so at 300 kHz the peaks of 15 fC rise 2.2
+to 2.8% and at 1 MHz, one pulse a peaking time, they pile up. No row of the
+specification sets a rate, and no transistor run checked these train
+figures.
 
 2. Noise by block
 =================
@@ -1010,3 +1070,13 @@ channel configuration's rows took 1124 s on 8 cores in the CI run of
 b7d7cec. The whole of ``.ci/run``, with the layout, the preamplifier's
 configuration (DRC, LVS, extraction, its loop row and its planted fault) and
 the channel's planted fault, took 1204 s on a clean clone of b7d7cec.
+
+The ``model`` bench runs 15 or 16 transients and two operating points of
+the channel at each corner, the wake-up transient alone 43 us long, and the
+three corners took 7 minutes side by side in ``signoff sim`` of c5bd9f3. With it and the second
+planted fault, the channel's rows took 1059 s and its faults 132 s in the
+CI run of 56fae9e, and the whole of ``.ci/run`` took 1270 s on a clean
+clone of that commit. With the five-pole model the CI run of c5bd9f3 took
+1058 s for the channel's rows, 133 s for its faults and 1263 s in all. The model sweeps (``make model-sweeps``) run about
+170 model simulations of 320 us in Icarus, about 10 minutes for the three
+corners on one thread.

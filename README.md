@@ -25,14 +25,16 @@ extracted.
 ## 1. Results
 
 The table below holds every row of the specification as the sign-off command
-judged it in the CI run of commit b7d7cec (`signoff run` on
+judged it in the CI run of commit c5bd9f3 (`signoff run` on
 `signoff/channel.toml` and `signoff/preamp.toml`), at tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, 0 C, R and C high) and ff_hot (ff, 1.98 V, 70 C, R and
 C low), with 10 fixed-seed mismatch samples at tt where a row asks for them.
 Every channel figure is on the preamplifier as extracted from its layout
 (capacitance only), with the pole-zero network, the shaper and the bias as
 schematic netlists with junction areas and estimated wire loads. The sign-off
-command labels such a mixed run "schematic". No figure is from the model. The
+command labels such a mixed run "schematic". Only the model's agreement row
+compares the behavioural model with them; every other figure is on
+transistors. The
 worst corner is given.
 
 | Row | Limit | Worst figure | Where | Status |
@@ -42,6 +44,7 @@ worst corner is given.
 | Peaking time after trim (`peaking_time`) | 0.95 to 1.05 us | 0.982 to 1.031 us | tt to ff_hot | met |
 | Peaking time after trim, mismatch (`peaking_time_mismatch`) | 0.95 to 1.05 us | 0.982 to 1.000 us | tt, 10 samples | met |
 | Peaking time at code 8, before trim (`peaking_time_untrimmed`) | reported | 0.818 to 1.115 us | ff_hot to ss_cold | reported |
+| Peaking time at code 8, before trim, mismatch (`peaking_time_untrimmed_mismatch`) | reported | 0.930 to 0.996 us | tt, 10 samples | reported |
 | Peaking time held at 0 and 70 C and 1.62 and 1.98 V (`peaking_time_held`, own row) | 0.95 to 1.05 us | 0.956 to 1.0545 us | ff_hot at 70 C and 1.62 V | not met, out of reach after three attempts, pending |
 | Full scale at 30 fC, typical (`function_tt`) | 0.15 to 1.0 V | 0.514 V | tt | met |
 | Full scale at 30 fC (`function`) | 0.12 to 1.0 V | 0.406 to 0.636 V | ss_cold to ff_hot | met |
@@ -55,7 +58,7 @@ worst corner is given.
 | Preamplifier phase margin, 0 to 30 fC (`preamp_phase_margin`) | at least 55 deg | 71.96 deg | ss_cold | met |
 | Shaper loop phase margin (`shaper_phase_margin`) | at least 55 deg | 59.96 deg | ss_cold | met |
 | Bias start-up (`bias_startup`) | at most 10 us | 8.17 us | ss_cold | met |
-| Model against transistors (`model_agreement`) | at most 3 % | not run | | no model yet, pending |
+| Model against transistors, peak at 5, 15 and 30 fC (`model_agreement`) | at most 3 % | 0.73 % | ss_cold (0.52 at tt, 0.51 at ff_hot) | met |
 
 The drawn preamplifier alone (`signoff/preamp.toml`, SIGNOFF PASS in the same
 run) is listed below.
@@ -75,7 +78,14 @@ the ENC about 5% high (`kit_extraction` in `signoff/pending`, design notes
 (`make noise`), with the change of every figure from schematic to extraction
 (1.29) and the crossings of the ranges (`make crossings`, 1.27, on the
 schematic of 81ff20c). Rows that are not met stand in `signoff/pending` with
-their reason, together with the parts not built yet.
+their reason.
+
+The datasheet is `doc/datasheet.rst`. The real-number model of the channel,
+`model/channel.sv`, takes its parameters from block runs of the channel on
+transistors that the `model` bench makes at each corner, and runs in Icarus.
+The sweeps that are too long for CI run on it (`make model-sweeps`): its
+linearity at 1 fC steps, its peaking time at every code and corner, and
+trains of pulses at rising rate, with their results in design notes 1.32.
 
 ## 2. Use
 
@@ -89,7 +99,7 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 | `make layout` | draws the preamplifier in Magic from `layout/preamp.tcl` into `build/layout/` (also part of every target that simulates) |
 | `make noise CORNER=tt` | the enc bench at one corner (tt, ss_cold or ff_hot) through `signoff sim`, then its noise in electrons by block and by device, split into thermal, flicker and shot, also left in the run folder as `noise_breakdown.txt` |
 | `make crossings` | each block's shortest bench and the channel's pulse, enc and peaking at the crossings of the ranges (`benches/crossings.toml`), once, outside CI; the last results are in `doc/design_notes.rst`, 1.27 |
-| `.ci/run` | what CI runs: installs what it needs, rebuilds the generated netlists and the layout, runs `signoff run` on every configuration in `signoff/` (the channel and the drawn preamplifier, each with its planted fault), the own tests, and prints `signoff/pending` and its run time |
+| `.ci/run` | what CI runs: installs what it needs, rebuilds the generated netlists and the layout, runs `signoff run` on every configuration in `signoff/` (the channel with its two planted circuit faults, and the drawn preamplifier with its layout fault), the own tests (the model's testbench and reset test in Icarus among them), and prints `signoff/pending` and its run time |
 
 | `make model-params` | the `model` bench at the three corners through `signoff sim`, outside CI, which leaves each corner's `model_params.txt` under `build/model/bench/` |
 | `make model-sweeps` | the long sweeps on the model with those parameters: linearity at 1 fC steps, peaking time against code, trains of pulses at rising rate; results in `build/model/sweeps.txt` |

@@ -50,8 +50,8 @@ ipz pzs 0 pulse(0 {pzcharge/20n} {start} 2n 2n 18n 1)"""
 
 
 def block_runs(channel, code):
-    """Front end from the input, shaper from pz, and wake-up, at the corner's
-    supply and temperature."""
+    """Front end from the input and shaper from pz, at the corner's supply
+    and temperature."""
     arrival = testbench.ARRIVAL
     corner = channel.corner
     channel.sim.command("save i(vprobe)")

@@ -288,7 +288,8 @@ at 21 us.
      - The copies then sourced 18 uA into ``pre``, more than the follower's
        sink. Reverted.
    * - ibs boosted during the preset, with three times the current and
-       three times the diode units, and vgf's filter bypass made a
+       three times the diode units (twice since 6b2a11e, with ibs itself at
+       four times its current), and vgf's filter bypass made a
        transmission gate
      - ibs carries about 48 pF of shaper tail gates and would otherwise take
        tens of microseconds. The pfet bypass alone did not conduct from
@@ -453,7 +454,7 @@ Analysis. At ff_hot the trimmed code is 1, 16 units, and one code is a step
 of 6.25%, so the value at 27 C and 1.8 V may lie 3.1% from the target; it
 lies at 1.0096 us. From there the row leaves 4.0% for the drift to 70 C and
 1.62 V, which res_high_po's 2.4% from 27 to 70 C and the supply's 1.5%
-from 1.8 to 1.62 V fill with 0.2% to spare only without the other terms.
+from 1.8 to 1.62 V fill with 0.1% to spare only without the other terms.
 A smaller step at the fast end would need a larger k0, and the span then no
 longer covers the process spread with 3% at both ends (1.26). The row stays
 on the pending list with ``out_of_reach`` naming these attempts.

@@ -360,7 +360,8 @@ therefore not met, at ff_hot, 70 C and 1.62 V only, and stays in
 (``doc/attempts/``). At ff_hot the code is 1 and the peaking time at 27 C
 and 1.8 V is 1.0116 us, 1.8% above the target. res_high_po's +2.4% from 27
 to 70 C and the supply's +1.5% from 1.8 to 1.62 V then take it past 1.05 us
-(design notes 1.24). One code moves the peaking time by 2.3 to 3.6%, not by
+(design notes 1.24, from a probe of an earlier shaper outside CI, whose
+deck is not committed). One code moves the peaking time by 2.3 to 3.6%, not by
 the 6.25% of one unit pair in 16, because the untrimmed poles of the chain
 dilute the trim (design notes 1.32).
 
@@ -378,9 +379,10 @@ through the whole power-down. The supply current in power-down is
 0.43 uA at ff_hot (CI run of c5bd9f3), against the specification's 1 uA.
 
 When ``pd`` falls, two timers charge from copies of the load reference, so
-they start only once the bias runs. The sequence is listed below with the
-figures of design notes 1.19 (a wake-up probe deck at tt, ss_cold and ff_hot,
-run outside CI).
+they start only once the bias runs. The sequence is listed below. Its
+times and currents are the design values that the comments of
+``cells/bias.spice`` and ``cells/preamp.spice`` give, not figures of a
+committed run.
 
 .. list-table::
    :header-rows: 1
@@ -394,7 +396,8 @@ run outside CI).
        ``pre``. The sink and NMOS cascode gate filters are bypassed, so the
        sinks settle with the bias. ibs, which drives about 48 pF of shaper
        tail gates, is boosted. Because ibs runs at four times its current
-       into 32 reference units, its node settles with about 1.7 us.
+       into 32 reference units, its node is designed to settle with about
+       1.7 us.
    * - Preset end
      - The clamps release with an excess of charge on Cf, which Mf removes
        within microseconds as vgf comes up. A 300 nA settling current into

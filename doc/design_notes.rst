@@ -747,8 +747,10 @@ pole-zero network does. The bench met these failures.
   rest current also carries the junction leakage of the input node, 0.6 nA
   at 70 C. The copy ratio now comes from two operating points
   whose detector leakage differs by 1 nA (58.9 at ff_hot), and Mf's rest
-  current is the probe current over that ratio (1.62 nA at ff_hot).
-* Mf decays with 29 us at tt, against the 11 us that Cf Ut over 1 nA gives.
+  current is the probe current over that ratio (1.62 nA at ff_hot, both in
+  the CI run of c5bd9f3).
+* Mf decays with 29 us at tt (``tau_decay`` in the CI run of c5bd9f3),
+  against the 11 us that Cf Ut over 1 nA gives.
   A filtered vgf that follows ``pre`` through the capacitance of the 61
   gates on it would slow the decay so, but no run separated the cause. The
   model takes the decay time from ``pre`` and sets the exponent's scale to

@@ -409,6 +409,19 @@ rect metal4 [expr {$fb_x - 0.2}] [expr {$lower_top - 1.0}] [expr {$fb_x + 0.2}] 
 v3 $fb_x [expr {$lower_top + 1.6}]
 lower_drop fb $fb_x [list [expr {$lower_top + 1.6}]]
 lower_drop pre [lower_column [expr {$fb_x + 4.0}]] [list [expr {$lower_top - 0.5}]] 0
+
+# Cf's top plate on one via column, slid under the fb rise
+# The generator covers the whole top plate with via3 and metal 4, and the
+# kit's extraction counts that metal 4 against the bottom plate as if the
+# MIM did not shield it, about 18 fF across Cf. With ccov at its minimum the
+# contact is a single column, 0.56 um in from the bottom plate's left edge.
+# Cf is regenerated here, keeping its size, so the place line above stays as
+# tests/faults/cf_short.patch expects it.
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcf ccov +1
+select cell xcf
+move e [expr {$fb_x - [lindex $bb 0] - 0.56}]
+set bb [box values]
+select clear
 set x [expr {[lindex $bb 2] + 1.5}]
 set x [expr {[mos xmf sky130_fd_pr__nfet_01v8 lower $x 2 8 1 vgf fb pre vss] + 1.5}]
 

@@ -11,7 +11,7 @@ GENERATED := $(patsubst %.py,%,$(filter-out cells/netlist.py,$(wildcard cells/*.
 MAGIC   ?= magic
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout typical noise crossings model-params model-sweeps fault-model plots signoff test pending ci clean
+.PHONY: all netlists layout typical noise crossings margins model-params model-sweeps fault-model plots signoff test pending ci clean
 
 all: netlists layout
 
@@ -68,6 +68,14 @@ crossings: all
 	    grep -E "^($$bench|row) " build/crossings/$$bench.log; \
 	    [ $$status -le 1 ] || failed=1; \
 	done; exit $$failed
+
+# saturation margin of every signal-path device at each corner and at the ends
+# of its range, at rest, at the 30 fC peak and after a wake-up, outside CI
+# The probe runs the schematic preamplifier. A margin under 0.1 V is a
+# result and is printed. A run that fails or a device quantity that is
+# missing fails the target.
+margins: netlists
+	$(PYTHON) benches/probes/margins.py build/margins
 
 # the model bench at the three corners, for its parameter files, outside CI
 # A missed row is a result; a bench that could not run fails the target.

@@ -11,7 +11,8 @@ GENERATED := $(patsubst %.py,%,$(filter-out cells/netlist.py,$(wildcard cells/*.
 MAGIC   ?= magic
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout typical noise crossings model-params model-sweeps fault-model plots signoff test pending ci clean
+.PHONY: all netlists layout typical noise crossings model-params model-sweeps fault-model plots signoff test pending ci clean \
+        probe-wakeup probe-held probe-shaper probe-swing probe-mim
 
 all: netlists layout
 
@@ -97,6 +98,35 @@ fault-model:
 # the datasheet's plots, from the last sign-off run and the model sweeps
 plots:
 	$(PYTHON) doc/plots.py build/signoff/channel build/model/peaking_code.txt
+
+# probes of the design notes and the datasheet at the three corners, outside
+# CI: wake-up levels and delayed pulses, the peaking time held over
+# temperature and supply, the shaper's group delay over supply, and rest
+# levels and swings; each at the corner's trimmed code, figures in
+# build/probes/NAME/figures.txt
+PROBES        = wakeup held shaper swing
+PROBE_CORNERS = tt,ss_cold,ff_hot
+$(addprefix probe-,$(PROBES)): probe-%: all
+	@rm -rf build/probes/$* && mkdir -p build/probes/$*
+	@$(SIGNOFF) sim benches/probes/probes.toml probe_$* --corner $(PROBE_CORNERS) --samples 0 -j 2 \
+	    --out build/probes/$* > build/probes/$*.log 2>&1; status=$$?; \
+	    $(PYTHON) benches/probes/table.py build/probes/$*/spec/probe_$* $(PROBE_CORNERS) \
+	        build/probes/$*/figures.txt || { tail -20 build/probes/$*.log; exit 1; }; \
+	    [ $$status -eq 0 ] || { echo "signoff sim exit $$status, see build/probes/$*.log"; exit 1; }
+
+# a lone 14 um MIM, drawn and extracted as Cf is; prints the capacitance that
+# the extraction adds between its plates beside the device
+probe-mim:
+	@rm -rf build/probes/mim && mkdir -p build/probes/mim
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) benches/probes/mim.tcl </dev/null \
+	    > build/probes/mim/magic.log 2>&1; \
+	    [ -f build/probes/mim/mim.gds ] || { echo "benches/probes/mim.tcl did not write build/probes/mim/mim.gds"; exit 1; }
+	@$(SIGNOFF) extract benches/probes/mim.toml mim --to build/probes/mim > build/probes/mim/extract.log 2>&1 \
+	    || { cat build/probes/mim/extract.log; exit 1; }
+	@awk '/^C/ && ($$2 == "top" && $$3 == "bottom" || $$2 == "bottom" && $$3 == "top") \
+	        { found = 1; printf "wiring between the plates: %.2f fF\n", $$4 * 1e15 } \
+	    END { if (!found) { print "no capacitance between the plates in build/probes/mim/mim.spice"; exit 1 } }' \
+	    build/probes/mim/mim.spice
 
 signoff: all
 	@for config in $(CONFIGS); do \

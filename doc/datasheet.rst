@@ -216,8 +216,9 @@ transistors. The worst corner is given.
      - CI run of c5bd9f3, preamplifier extracted
      - not met, out of reach after three recorded attempts (design notes
        1.24 and 1.32). At the fast corner the code sits at 1.0116 us at
-       27 C and 1.8 V, and res_high_po's +2.4% from 27 to 70 C and the
-       supply term take it past 1.05 us. Listed in ``signoff/pending``.
+       27 C and 1.8 V, and the +2.7% from 27 to 70 C and the +1.3% from
+       1.8 to 1.62 V take it past 1.05 us (``make probe-held`` on the
+       working tree of a8b4ff4). Listed in ``signoff/pending``.
    * - Full scale at 30 fC, typical (``function_tt``)
      - 0.15 to 1.0 V
      - 0.514 V
@@ -358,12 +359,14 @@ of c5bd9f3, preamplifier extracted). The own row ``peaking_time_held`` is
 therefore not met, at ff_hot, 70 C and 1.62 V only, and stays in
 ``signoff/pending`` as out of reach after three recorded attempts
 (``doc/attempts/``). At ff_hot the code is 1 and the peaking time at 27 C
-and 1.8 V is 1.0116 us, 1.8% above the target. res_high_po's +2.4% from 27
-to 70 C and the supply's +1.5% from 1.8 to 1.62 V then take it past 1.05 us
-(design notes 1.24, from a probe of an earlier shaper outside CI, whose
-deck is not committed). One code moves the peaking time by 2.3 to 3.6%, not by
-the 6.25% of one unit pair in 16, because the untrimmed poles of the chain
-dilute the trim (design notes 1.32).
+and 1.8 V is 1.0116 us, 1.8% above the target. With the code held, 70 C
+alone adds 2.7% (the res_high_po core resistor rises 2.4% from 27 C),
+1.62 V alone adds 1.3%, and both together add 4.2%, to 1.0545 us (``make
+probe-held`` on a8b4ff4, design notes 1.24). On the
+transistors one code moves the peaking time by 2.1 to 2.9% at tt and
+ss_cold and by 3.9 to 4.4% at ff_hot (the same probe), and in the model by
+2.3 to 3.6% (design notes 1.32). That is less than the 6.25% of one unit
+pair in 16, because the untrimmed poles of the chain dilute the trim.
 
 6. Power-down and wake-up
 =========================
@@ -379,39 +382,52 @@ through the whole power-down. The supply current in power-down is
 0.43 uA at ff_hot (CI run of c5bd9f3), against the specification's 1 uA.
 
 When ``pd`` falls, two timers charge from copies of the load reference, so
-they start only once the bias runs. The sequence is listed below. Its
-times and currents are the design values that the comments of
-``cells/bias.spice`` and ``cells/preamp.spice`` give, not figures of a
-committed run.
+they start only once the bias runs. The sequence is listed below with its
+times after enable at tt, ss_cold and ff_hot, at the trimmed code (``make
+probe-wakeup`` on a8b4ff4, design notes 1.19). The
+300 nA of the settling current is the design value.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 80
+   :widths: 18 22 60
 
    * - Phase
+     - Ends after enable
      - Action
    * - Preset
+     - 4.7, 6.4, 3.2 us
      - ``in`` stays tied to the input replica's level, ``pre`` and vgf stay
        clamped to ground and ``x`` is clamped, so the follower cannot lift
        ``pre``. The sink and NMOS cascode gate filters are bypassed, so the
        sinks settle with the bias. ibs, which drives about 48 pF of shaper
        tail gates, is boosted. Because ibs runs at four times its current
-       into 32 reference units, its node is designed to settle with about
-       1.7 us.
-   * - Preset end
-     - The clamps release with an excess of charge on Cf, which Mf removes
-       within microseconds as vgf comes up. A 300 nA settling current into
-       ``in`` fills any deficit within about 2 us.
-   * - Hold end
-     - The settling current stops and the pole-zero cascode switch closes.
-       The vgf filter opens about 2 us later.
+       into 32 reference units, it settles after the preset with a time
+       constant of 1.4, 2.8 and 0.9 us.
+   * - Hold
+     - 9.2, 12.0, 6.7 us
+     - The clamps have released with an excess of charge on Cf, which Mf
+       removes as vgf comes up, helped by a 300 nA settling current into
+       ``in``. ``in`` is within 1 mV of the level that it then keeps 1.2,
+       2.5 and 1.1 us after the preset ends.
+   * - Filter delay
+     - 11.8, 15.2, 8.8 us
+     - The settling current has stopped and the pole-zero cascode switch
+       has closed. The vgf filter opens at the end of this phase.
+
+The output baseline is within 1 mV of its settled level 34, 19 and 40 us
+after enable.
 
 A 30 fC pulse 20 us after enable peaks within 0.31% of its settled absolute
 value at ss_cold, the worst corner, and within 0.45% over 10 mismatch
-samples at tt (CI run of c5bd9f3), against the specification's 1%. No row
-covers charge that arrives earlier than 20 us after enable. The bias starts
-within 8.17 us at ss_cold, from a supply ramp and from enable (CI run of
-c5bd9f3).
+samples at tt (CI run of c5bd9f3), against the specification's 1%. The
+height of that pulse above the baseline is 1.01%, 0.54% and 1.13% low at tt,
+ss_cold and ff_hot, and about as low 30 us after enable. The gigaohm gate
+filters hold the sink gate 52 to 143 mV above its operating point and let
+vgf drift, and in the absolute peak, which the ``wakeup`` row judges, the
+still falling baseline offsets the low height (``make probe-wakeup``, design
+notes 1.19). No row covers charge that arrives earlier than 20 us after
+enable. The bias starts within 8.17 us at ss_cold, from a supply ramp and
+from enable (CI run of c5bd9f3).
 
 7. Noise
 ========

@@ -24,12 +24,14 @@ circuit.
 1.1 PMOS cascode reference out of range
 ---------------------------------------
 
-The first preamplifier fed its PMOS cascode gate from a pfet_01v8 diode of
-W/L 1/4 at 10 uA. That device needs far more than the supply to carry its
-current, so the cascode gate sat at 0.06 V and the load cascode ran in triode.
-The diode is now W/L 2.5/2, which puts the gate at 0.32 V and leaves 0.30 V
-across the load (operating point at tt with ideal bias sources, run outside
-CI).
+The first preamplifier fed its PMOS cascode gate from a pfet_01v8 diode of W/L
+1/4 at 10 uA. That device needs far more than the supply to carry its current,
+so the cascode gate sat near ground and the load cascode ran in triode. The
+diode was made W/L 2.5/2, which lifted the gate and left the load room to
+saturate. The present preamplifier feeds the cascode gate from a long pfet
+diode (W/L 10/8) on a copy of ibn instead. There the load keeps 0.23, 0.32 and
+0.41 V and its cascode 0.39, 0.29 and 0.21 V at ss_cold, tt and ff_hot (``make
+probe-swing`` on a8b4ff4, preamplifier extracted).
 
 1.2 Loop-gain bench settled in a latched state
 ----------------------------------------------
@@ -45,11 +47,10 @@ own bias, so the operating point is the one the chip reaches.
 
 The plan set the preamplifier crossover near 4 MHz with Cz taken as no load on
 ``pre``. Above 330 kHz Cz passes ``pre`` to the 60 kohm termination gA, so
-``pre`` sees a resistive load and the crossover falls to 1.2 MHz at tt with
-77 to 107 degrees of margin over 0 to 30 fC (a loop deck on the preamplifier
-and pole-zero network with ideal bias sources, run outside CI). With the
-whole channel the whole run gives 97 to 117 degrees over the three corners.
-``pre`` therefore settles with about 130 ns, which the shaper's trim absorbs.
+``pre`` sees a resistive load and the crossover fell well below the plan,
+with a wide margin. With the whole channel the whole run of 741be11 gave 97
+to 117 degrees over the three corners. ``pre`` therefore settled more slowly
+than planned, which the shaper's trim absorbed.
 
 1.4 Shared supply in the loop-gain bench
 ----------------------------------------
@@ -71,23 +72,24 @@ shaper and constant-gm unit is 0.45/20 in both generators.
 -----------------------------------
 
 Merging the shaper's unit pairs into multi-finger devices (one group for the
-20 fixed units and one for each trim bit) cut a whole-channel transient from
-85 s to 7 s at tt with the same pulse (0.524 V and 1.000 us either way, in a
-shaper fixture driven by a 75 mV step through 8 pF at ``pz``, run outside
-CI). The pfet_01v8_lvt loads then failed to find a model,
+20 fixed units and one for each trim bit) made a whole-channel transient
+many times faster with the same pulse (section 3 gives the present time).
+The pfet_01v8_lvt loads then failed to find a model,
 because w/nf rounds just below the 0.42 um bin edge. The load finger is drawn
 at 0.4201 um.
 
 1.7 vpz kicked by the shaper pairs
 ----------------------------------
 
-The first channel run showed 7.5% undershoot although the shaper alone gave
-0.005%. ``pz`` swings 32 mV at 30 fC and the gA pairs couple that through
+The first channel run showed an undershoot far above that of the shaper
+alone. ``pz`` swings at 30 fC and the gA pairs couple that swing through
 their gates into vpz, which came from a 180 kohm divider with a few pF. The
 divider handed the charge back as a slow tail at ``pz``. A 20 pF MIM on vpz
-and a divider at 4 uA hold the kick near 2 mV, and the undershoot fell to
-0.5% at tt (a 12 us transient of the channel at code 8, run outside CI).
-The whole run gives 0.60% at tt and 0.88% at ff_hot (``undershoot``).
+and a divider at 4 uA hold the kick small, and the whole run of 741be11 gave
+0.60% at tt and 0.88% at ff_hot (``undershoot``). On the present circuit vpz
+moves 3.2, 3.2 and 3.0 mV at tt, ss_cold and ff_hot for 30 fC, above the
+2 mV that the comment of ``cells/bias.spice`` gives (``make probe-swing``
+on a8b4ff4).
 
 1.8 Temperature lost at every reset
 -----------------------------------
@@ -101,16 +103,15 @@ at 70 C at tt (``signoff sim`` peaking bench, ibs at one core branch).
 1.9 Bias current noise in the folding sink
 ------------------------------------------
 
-The first ENC run gave 22 mV rms at the output, about 7800 e- (the enc deck
-at tt, run outside CI). The folding
-sink mirrors the bias current 33 times, so the constant-gm core's noise
-appeared at the input device's drain as about 32 nV/sqrt(Hz) referred to the
-gate, twenty times the input device's own. The sink gates now sit behind
-about 1 Mohm and 20 pF, and the ENC from the devices alone is 890 e- at tt
-(``signoff sim`` enc bench). A breakdown by device of that run, made outside
-CI, puts a fifth of the noise power in the folding sinks themselves and the
-rest in the input device, gA, the integrators, the output stage and the bias
-lines.
+The first ENC run, on an enc deck that was not committed, gave many times
+the limit. The folding sink mirrors the bias current 33 times, so the
+constant-gm core's noise appeared at the input device's drain, referred to
+the gate, far above the input device's own. The sink gates were put behind
+about 1 Mohm and 20 pF, and the ENC from the devices alone fell to 890 e- at
+tt (``signoff sim`` enc bench). A breakdown by device of that run, made
+outside CI, still put a large share of the noise power in the folding sinks
+themselves and the rest in the input device, gA, the integrators, the output
+stage and the bias lines.
 An enable timer shorts the filter for the first microseconds after enable,
 so the sinks still settle with the bias.
 
@@ -121,15 +122,15 @@ so the sinks still settle with the bias.
 the analysis, the leakage source, carried an AC value. That source is ideal
 and silent, so the bench adds the detector's 2qI through the transfer that
 the same run gives (input-referred against output noise). It raises the ENC
-from 890 to 892 e- at tt (``signoff sim`` enc bench). The whole run gives
-889 e- at tt and 934 e- at ss_cold.
+from 890 to 892 e- at tt (``signoff sim`` enc bench). The whole run of
+741be11 gave 889 e- at tt and 934 e- at ss_cold.
 
 1.11 Wake-up: `in` drained below its rest level
 -----------------------------------------------
 
 With the input tie released at pd falling, Mf drained ``in`` while the bias
-and vgf were still starting (vgf overshoots to about 1.6 V at tt), and
-``in`` ended 20 mV below its rest level with ``pre`` pinned high. Only the
+and vgf were still starting (vgf overshot its rest level at tt), and ``in``
+ended below its rest level with ``pre`` pinned high. Only the
 1 nA leakage could refill it, which is the failure of case 2 of the second
 review (34% at tt, ``signoff sim`` wakeup bench). The attempts since then
 are listed below with the wakeup bench's error at tt, ss_cold and ff_hot,
@@ -144,122 +145,158 @@ words were judged on a wake-up deck at tt and ss_cold run outside CI.
      - Wake-up error
    * - Tie held until an enable timer runs out, timer charged by a pfet
        with its gate on pd
-     - 2.6%, 47.5%, 0.02% (an earlier whole run)
+     - 2.6%, 47.5%, 0.02% (whole run of 78c0a8e)
    * - Input stage and both cascodes also held off until the timer
      - worse at tt: ``pre`` fell to ground at turn-on and Mf overshot
    * - Mc's gate cut off until the timer, so the Mz copies cannot pull pz
-     - no change at ss_cold (51%): ``pre`` itself couples the drop into pz
+     - no change at ss_cold: ``pre`` itself couples the drop into pz
        through Cz
    * - Tie made weak (about 2 Mohm) so the loop draws little through it
      - worse: the tie can no longer hold ``in`` while vgf starts
    * - Strong tie held until a timer charged from the load reference, tie
        level from an input replica at three times the keep-alive current
      - 1.4%, 48%, 0.16% (kept); 1.05%, no peak found at ss_cold, 0.53% in
-       the whole run, after ibs was raised
+       the whole run of 741be11, after ibs was raised
 
-At ss_cold the tie sits about 40 mV above the rest level of ``in``. While it
-holds, the loop sinks the tie's current through Mf by lowering ``pre`` to
-about 0.34 V, Cz couples that drop into pz, and pz falls below the input
-range of the gA pairs, which then cannot pull it back before the pulse at
-20 us. The tie level has to track the rest level of ``in`` more closely, or
-``pre`` has to be held near its rest level until the loop takes over. The
-row stays listed in ``signoff/pending``.
+At ss_cold the tie sat above the rest level of ``in``. While it held, the
+loop sank the tie's current through Mf by lowering ``pre``, Cz coupled that
+drop into pz, and pz fell below the input range of the gA pairs, which then
+could not pull it back before the pulse at 20 us. The tie level had to track
+the rest level of ``in`` more closely, or ``pre`` had to be held near its
+rest level until the loop took over. The preset of 1.19 does the latter, and
+the row left ``signoff/pending`` with the whole run of 6b2a11e.
 
 1.12 Linearity at the fast corner
 ---------------------------------
 
-The INL is 1.02% at tt and 1.42% at ff_hot in the whole run. At ff_hot ``pz`` swings 48 mV for
-30 fC and the gA pairs compress, so from 3 to 30 fC the gain per fC rises
-1.9% at ``pz`` and another 3.5% at int1 (linearity deck at ff_hot, run
-outside CI). A unit of twice the length would double the overdrive at the
-same gm. The kit has no nfet_01v8 bin at W/L 0.45/40, and two 0.45/20
+The INL was 1.02% at tt and 1.42% at ff_hot in the whole run of 741be11. At
+ff_hot ``pz`` swings furthest and the gA pairs compressed, so the gain per fC
+rose with the charge at ``pz`` and again at int1 (a linearity deck at ff_hot
+that was not committed). A unit of twice the length would double the overdrive
+at the same gm. The kit has no nfet_01v8 bin at W/L 0.45/40, and two 0.45/20
 devices in series moved the constant-gm point into moderate inversion, where
 the shaper slowed to 1.39 us at code 8 and the output at ff_hot collapsed
 (``signoff sim`` peaking at tt and linearity at ff_hot). That attempt was
-reverted and the row is listed.
+reverted, and the row stayed in ``signoff/pending`` until the shaper of 1.23
+(whole run of 6b2a11e).
 
 1.13 Trim range at the slow corner
 ----------------------------------
 
 With ibs at one core branch the slow corner needed more than code 15 and
-peaked at 1.072 us at ss_cold. The output stage and the preamplifier's rise
-add about 0.3 us that the code does not scale, so the 20 + code units span
-only 1.47 in peaking time, not 1.75. ibs is now 1.2 core branches. The
-trimmed peaking time is 0.986 us at tt (code 8), 1.034 us at ss_cold (code
-15) and 1.019 us at ff_hot (code 0) in the whole run, so both ends of the
-code range are in use and nothing is left for a wider spread.
+peaked at 1.072 us at ss_cold (whole run of 78c0a8e). The output stage and
+the preamplifier's rise add a delay that the code does not scale, so the
+20 + code units spanned less than their ratio of 1.75 in peaking time. ibs
+was raised to 1.2 core branches. The trimmed peaking time was 0.986 us at tt
+(code 8), 1.034 us at ss_cold (code 15) and 1.019 us at ff_hot (code 0) in
+the whole run of 741be11, so both ends of the code range were in use and
+nothing was left for a wider spread.
 
 1.14 Revision 2 of the preamplifier: headroom
 ---------------------------------------------
 
 The first cut of revision 2 kept the level shift of the first circuit, so
-``pre`` rested only 0.17 V below ``in``. With the lvt follower between the
-high-impedance node ``x`` and ``pre``, ``x`` then sat at 1.39 V at tt and
-1.63 V at ff_hot, 0.11 V and 0.06 V below the load node, so the PMOS cascode
-ran in triode. The folding node sat at 0.33 V with 0.22 V across the sink
-degeneration, which left the sinks 0.1 V. The level shift to ``pre`` is now
-0.45 V of res_high_po (about 0.3 V below ``in`` at rest), and the NMOS cascode
-reference carries 15 kohm under its diode. ``x`` rests at 0.99, 1.20 and
-1.40 V and the folding node at 0.41, 0.48 and 0.61 V at ss_cold, tt and
-ff_hot (an operating-point deck of the channel run outside CI, not
-committed).
+``pre`` rested too close to ``in``. With the lvt follower between the
+high-impedance node ``x`` and ``pre``, ``x`` then sat so close to the load
+node at tt and ff_hot that the PMOS cascode ran in triode, and the folding
+node sat so low that the sink degeneration left the sinks little headroom
+(an operating-point deck that was not committed). The level shift to ``pre``
+is now a res_high_po drop in the vgf reference, and the NMOS cascode
+reference carries 15 kohm under its diode. The table below gives the rest
+levels at the trimmed code (``make probe-swing`` on the working tree of
+a8b4ff4, preamplifier extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Level
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Level shift, res_high_po drop
+     - 0.44 V
+     - 0.49 V
+     - 0.59 V
+   * - ``pre`` below ``in``
+     - 0.29 V
+     - 0.34 V
+     - 0.43 V
+   * - ``x``
+     - 0.99 V
+     - 1.19 V
+     - 1.37 V
+   * - Load node above ``x`` (PMOS cascode)
+     - 0.39 V
+     - 0.29 V
+     - 0.21 V
+   * - Folding node
+     - 0.40 V
+     - 0.48 V
+     - 0.61 V
 
 1.15 Drain-source transcapacitance of Mf
 ----------------------------------------
 
-With the follower in place a 30 fC charge moved ``pre`` by 98 mV at tt,
-although Cf measured 400 fF in the kit's model on its own. An AC run of the
-transimpedance from ``in`` to ``pre`` showed an effective feedback capacitance
-of 296 fF between 100 kHz and 1 MHz. The model of the saturated Mf of 100 um2
-has a drain-source transcapacitance that takes about 100 fF off Cf, and it
-grows with Mf's current over the pulse. At the same W/L and 4 um2 the
-effective Cf is 401 fF. Mf, its replica and the 60 pole-zero copies are now
-2/8 (16 um2). The step at ``pre`` is 68, 77 and 87 mV at ss_cold, tt and ff_hot
-with Cf's own corners (transient and AC decks run outside CI, not committed).
-The threshold mismatch against the copies rises to about 1.2 mV, and the
-undershoot with mismatch is 0.92% at worst (whole run of 563bacb).
+With the follower in place a 30 fC charge moved ``pre`` much further at tt
+than 400 fF allows, although Cf alone had its value in the kit's model. An
+AC run of the transimpedance from ``in`` to ``pre`` (transient and AC decks
+that were not committed) showed a smaller effective feedback capacitance.
+The model of the saturated Mf of 100 um2 has a drain-source
+transcapacitance that takes a share of Cf, and it grows with Mf's current
+over the pulse. A device of the same W/L and a small area did not show it.
+Mf, its replica and the 60 pole-zero copies are now 2/8 (16 um2). On the
+extracted preamplifier a 30 fC charge now steps ``pre`` by 62, 70 and 79 mV
+at ss_cold, tt and ff_hot, and the largest step across Cf gives an effective
+feedback capacitance of 480, 427 and 379 fF, with Cf's own corners and the
+21 fF that the extraction adds across it (1.29). ``pre`` is within 0.6% of
+its step 100 ns after the charge at every corner (``make probe-swing`` on
+a8b4ff4). The threshold mismatch against the copies
+rises with the smaller area, and the undershoot with mismatch is 0.92% at
+worst (whole run of 563bacb).
 
 1.16 Crossover of the revised preamplifier
 ------------------------------------------
 
 The first value of the compensation at ``x``, 5 pF, gave a crossover of 1.5 to
-2.3 MHz with 86 to 92 degrees, and ``pre`` reached only 57% of its step within
-100 ns at ss_cold. At 2 pF the crossover is 3.8 to 6.2 MHz with 75 to 78
-degrees over the corners and 0 to 30 fC, and ``pre`` is within 5% of its step
-after 100 ns (``loop`` bench through ``signoff sim``).
+2.3 MHz with 86 to 92 degrees, and ``pre`` settled slowly at ss_cold. At
+2 pF the crossover is 3.8 to 6.2 MHz with 75 to 78 degrees over the corners
+and 0 to 30 fC (``loop`` bench through ``signoff sim``). ``pre`` is within
+0.6% of its step 100 ns after the charge on the extracted preamplifier
+(1.15).
 
 1.17 Bias noise through the load mirror
 ---------------------------------------
 
-With the degenerated sink and the follower, the ENC rose to 934 e- at tt. The
-breakdown put about 700 e- in the bias core. Placing 1 uF on one bias net at
-a time, outside CI, showed the path: with ``ibp`` quiet the total fell to
-738 e-. The PMOS load is a 3:1 copy of ``ibp``, which is a 13:1 copy of a
+With the degenerated sink and the follower, the ENC at tt rose, and the
+breakdown put most of it in the bias core. Placing a large capacitor on one
+bias net at a time, in decks that were not committed, showed the path through
+``ibp``. The PMOS load is a 3:1 copy of ``ibp``, which is a 13:1 copy of a
 0.77 uA diode. The sink gate, the NMOS cascode gate and vgf now sit behind a
 biased pfet pseudo-resistor of about 1 Gohm with a bypass for wake-up
 (``cells/gate_filter.spice``), and the load gate, which rests too low for that
-filter, behind 1.2 Mohm of res_high_po into 10 pF. The ENC at tt fell to
-634 e- (``make noise`` at tt on the design between 51e21f9 and 563bacb,
-which was not committed in that form).
+filter, behind 1.2 Mohm of res_high_po into 10 pF. The ENC at tt fell (``make
+noise`` on a design between 51e21f9 and 563bacb that was not committed in that
+form), and the shaper then held most of it (1.18).
 
 1.18 Shaper signal after the revision
 -------------------------------------
 
 The revision expected the shaper's share of the noise to fall because ``pz``
-now takes the whole step of ``pre``. It did not. ``pz`` steps by 57 mV at tt
-against 37 mV before, but it also decays faster, and the charge that the
-integrators see is N Q / gA, which the threefold Cz and gA leave unchanged.
-int1 and int2 swing 31 and 24 mV at 30 fC, as in the first circuit, and the
-shaper still gives about 550 e- at tt. Only the termination's share fell,
-from about 330 to 113 e-. The shaper's own revision has to bring its share
-down.
+now takes the whole step of ``pre``. It did not. ``pz`` steps further at tt
+than before, but it also decays faster, and the charge that the integrators
+see is N Q / gA, which the threefold Cz and gA leave unchanged. int1 and
+int2 swung at 30 fC as in the first circuit, and the shaper's share stayed
+where it was. Only the termination's share fell. The shaper's own revision
+(1.23) had to bring its share down.
 
 1.19 Wake-up with a preset Cf
 -----------------------------
 
-Each attempt below was judged on a wake-up probe deck at tt, ss_cold and
-ff_hot run outside CI (not committed), with enable at 1 us and a 30 fC pulse
-at 21 us.
+Each attempt below was judged on a wake-up deck at tt, ss_cold and ff_hot
+that was not committed, with enable at 1 us and a 30 fC pulse at 21 us. Its
+figures are not kept. ``make probe-wakeup`` measures the present circuit in
+the same way, and its figures follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -270,23 +307,24 @@ at 21 us.
    * - ``in`` tied to its low-current replica and ``pre`` to an Mf replica
        at ten times Mf's density, both until a timer runs out
      - While the sinks started, the load pulled ``x`` to the supply and the
-       follower lifted ``pre`` and ``pz`` by 0.4 V. ``x`` is now clamped
-       for the whole preset.
+       follower lifted ``pre`` and ``pz`` far above their rest. ``x`` is now
+       clamped for the whole preset.
    * - The same with ``pz`` held at vpz until a second timer runs out
-     - Cz dragged the weakly tied ``pre`` up to 1.33 V at tt, a deficit.
+     - Cz dragged the weakly tied ``pre`` far up at tt, which left a deficit
+       on Cf.
    * - ``pre`` and vgf clamped to ground during the preset, so Mf and its
        copies are off and the clamp sinks whatever Cz brings
      - At release the loop stayed saturated low while Mf drained the excess
-       with several uA, and ``in`` undershot its rest by about 10 mV before
-       the loop recovered. A 300 nA settling current into ``in`` until the
-       second timer ends now refills any deficit within about 2 us.
+       with several uA, and ``in`` undershot its rest before the loop
+       recovered. A 300 nA settling current into ``in`` until the second
+       timer ends now refills any deficit.
    * - Mc's source cut off until the second timer
      - With ``zs`` floating the copies sat in triode, their gate capacitance
-       coupled ``pre`` into vgf, and vgf ran up 0.5 V once its filter
-       opened. The vgf filter now opens about 2 us after the hold ends.
+       coupled ``pre`` into vgf, and vgf ran away once its filter opened.
+       The vgf filter now opens after a delay that follows the hold.
    * - The copies' drains taken to the supply during the hold instead
-     - The copies then sourced 18 uA into ``pre``, more than the follower's
-       sink. Reverted.
+     - The copies then sourced more current into ``pre`` than the
+       follower's sink carries. Reverted.
    * - ibs boosted during the preset, with three times the current and
        three times the diode units (twice since 6b2a11e, with ibs itself at
        four times its current), and vgf's filter bypass made a
@@ -297,19 +335,99 @@ at 21 us.
 
    * - The shaper of 1.23 with the boost cut at the preset end
      - 0.65%, 0.80% and 0.45% at tt, ss_cold and ff_hot, and 1.10% in one
-       of ten mismatch samples (whole run of 047e818). ibs was still 2 mV
-       above its final level at 20 us, because the 48 pF of tail gates
-       settle on the gm of 8 diode units with about 7 us.
+       of ten mismatch samples (whole run of 047e818). ibs had not settled
+       by 20 us, because the 48 pF of tail gates settle slowly on the gm of
+       8 diode units.
    * - Boost units cut at their sources
      - Units left on ibs with a floating source kept drawing a decaying
        current. They are now cut at their drains by a wide switch, since a
-       2 um switch dropped enough at ss_cold to lift ibs by 80 mV during
-       the boost.
+       2 um switch dropped enough at ss_cold to lift ibs during the boost.
    * - ibs at four times its current into 32 reference units
-     - The tail gate level is unchanged and the node settles with about
-       1.7 us. The wake-up error is 0.06%, 0.38% and 0.33% at tt, ss_cold
+     - The tail gate level is unchanged and the node settles faster (see
+       below). The wake-up error is 0.06%, 0.38% and 0.33% at tt, ss_cold
        and ff_hot, and at most 0.31% over ten mismatch samples at tt
        (``wakeup`` through ``signoff sim``).
+
+The wake-up of the present circuit is listed below at the trimmed codes,
+with times after enable (``make probe-wakeup`` on the working tree of
+a8b4ff4, preamplifier extracted). Levels are given against the operating
+point with ``pd`` low. The peak error is that of the absolute peak, which the
+``wakeup`` row judges, and the height error that of the pulse above the same
+run without charge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Preset ends
+     - 4.7 us
+     - 6.4 us
+     - 3.2 us
+   * - Hold ends
+     - 9.2 us
+     - 12.0 us
+     - 6.7 us
+   * - vgf filter opens
+     - 11.8 us
+     - 15.2 us
+     - 8.8 us
+   * - ibs time constant after the preset
+     - 1.4 us
+     - 2.8 us
+     - 0.9 us
+   * - ibs within 1 mV
+     - 10.2 us
+     - 18.7 us
+     - 7.4 us
+   * - ``in`` within 1 mV of its level at 45 us
+     - 5.9 us
+     - 8.8 us
+     - 4.2 us
+   * - Output baseline within 1 mV
+     - 34.4 us
+     - 18.8 us
+     - 40.4 us
+   * - Sink gate ``sg`` at 20 us and 45 us
+     - +77, +77 mV
+     - +52, +52 mV
+     - +143, +142 mV
+   * - ``in`` at 20 us and 45 us
+     - -12.8, -12.8 mV
+     - -8.9, -9.0 mV
+     - -22.0, -22.0 mV
+   * - vgf at 20 us and 45 us
+     - +22.5, +48.2 mV
+     - +2.5, +3.9 mV
+     - +45.9, +72.4 mV
+   * - Output baseline at 20 us and 30 us
+     - +4.0, +1.3 mV
+     - -0.2, +0.1 mV
+     - +10.4, +4.1 mV
+   * - 30 fC peak error at 15, 20 and 30 us
+     - +0.77, -0.18, -0.31%
+     - -0.01, -0.31, -0.22%
+     - +0.81, +0.16, -0.27%
+   * - 30 fC height error at 15, 20 and 30 us
+     - -1.02, -1.01, -0.91%
+     - -0.75, -0.54, -0.52%
+     - -1.10, -1.13, -1.15%
+
+The peak errors at 20 us have the size of the ``wakeup`` row's figures in the
+CI run of c5bd9f3. The gigaohm gate filters hold for milliseconds what their
+bypass left on them. The preset ends before ibn has settled (ibn is 12 to 63
+mV high then), and ``sg`` rises further once its filter is open, so the sink
+gate stays 52 to 143 mV above its operating point and ``in`` settles 9 to 22
+mV below its rest to carry the larger sink current. vgf, whose filter opens
+later, drifts up by up to 72 mV within 45 us. The pulse height above the
+baseline stays 0.5 to 1.2% low from 15 us on. The row judges the absolute
+peak, and there the still falling baseline offsets the low height, so the row
+meets 1% while the height error exceeds 1% at tt and ff_hot. At 10 us the
+output is still far from its baseline at every corner, and at ss_cold the
+pulse comes out 73% low.
 
 1.20 Start-up bench load on ibs
 -------------------------------
@@ -343,83 +461,74 @@ shaper of 1.23 has 15 + code units.
 1.23 Shaper noise
 -----------------
 
-With the preamplifier and bias at about 300 e-, the shaper's 550 e- held the
-ENC above 600 e-. The changes below brought the shaper's share to 329 e- at
-tt, 362 e- at ss_cold and 325 e- at ff_hot (noise decks of the channel run
-outside CI at the trimmed codes, not committed), and the channel to 439,
-462 and 452 e- (``enc`` through ``signoff sim``).
+With the preamplifier and bias quieted, the shaper's share held the ENC
+above the 600 e- limit. The changes below brought the shaper's share down
+(noise decks at the trimmed codes that were not committed) and the channel
+to 439, 462 and 452 e- (``enc`` through ``signoff sim``). Section 2 gives
+the shaper's share on the present circuit.
 
 * gA is two units wide instead of three. Cz/gA, near 0.55 us, is now the
   longest time constant, so int1 integrates a larger charge N Q / gA, and
-  gA's own noise falls with the square root of its gm. One unit would give
-  the shaper 242 e- but raise the rest of the channel by about 50 e-.
+  gA's own noise falls with the square root of its gm. One unit would quiet
+  the shaper further but raise the noise of the rest of the channel by
+  more.
 * int1 stays a unity-gain transconductor, four units wide with twice the
   capacitor. Splitting it into input and feedback transconductors would
   cost (1 + 1/G) squared in its own noise for the same current.
 * int2 has a gain of three (six input units against two feedback units)
-  and inverts. Without the inversion the pairs kicked vpz by 5 to 7 mV and
-  the undershoot reached 1.2 to 1.5%. With out2 rising the kicks partly
-  cancel.
-* The output stage pair is one untrimmed 3.5/8 pair instead of 128 units,
-  with 96 tail units, and its gain is about 5.6. Its overdrive of 0.37 to
-  0.43 V carries the 0.1 V of out2 at 30 fC.
+  and inverts. Without the inversion the pairs kicked vpz harder and the
+  undershoot grew. With out2 rising the kicks partly cancel.
+* The output stage pair was one untrimmed 3.5/8 pair instead of 128 units,
+  with 96 tail units and a gain near 5.6, whose overdrive carried the swing
+  of out2 at 30 fC. 1.25 replaced it.
 * The loads of gA and int1 are lvt 0.42/16 in strong inversion. int2's
-  loads stay 0.42/4, because longer ones gave 1.8% INL at ss_cold.
+  loads stay 0.42/4, because longer ones raised the INL at ss_cold past
+  its limit.
 * The trim has 15 + code units. With ibs at four times its current into
   four times the reference units (1.19), the codes are 8, 14 and 2 at tt,
   ss_cold and ff_hot (whole run of 6b2a11e).
 
-The input swing of each pair at 30 fC is listed below in mV at tt, ss_cold
-and ff_hot, against a unit-pair saturation voltage of 0.21 V at tt and
-0.20 V at ss_cold.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
-
-   * - Pair
-     - Swing
-   * - gA
-     - 59, 51, 68
-   * - int1
-     - 53, 45, 62
-   * - int2 input
-     - 42, 36, 48
-   * - int2 feedback
-     - 112, 93, 130
-   * - output pair
-     - 112, 93, 130 (saturation voltage 0.37 V at ss_cold)
-
-int2's feedback pair takes 0.47 of its overdrive at ss_cold, above the 0.4
-that the first review set. The INL is 0.51% at ss_cold and under 0.1%
-elsewhere (``linearity`` through ``signoff sim``).
+The input swing of each pair at 30 fC was set against the unit pair's
+saturation voltage, in transients that were not committed. int2's
+feedback pair took more of its overdrive at ss_cold than the 0.4 that the
+first review set, which 1.25 answers. The INL was 0.51% at ss_cold and
+under 0.1% elsewhere (``linearity`` through ``signoff sim``). The present
+swings are in 1.25.
 
 The shaper loop bench still biased the shaper at 0.62 uA and loaded ``pz``
-with 8 pF. It now uses the channel's 0.85 uA and 24 pF.
+with 8 pF. It was set to the channel's 0.85 uA and 24 pF, and since 6b2a11e
+it drives ibs with 3.4 uA, as the channel's four-fold ibs does.
 
 1.24 Peaking time held over temperature and supply
 --------------------------------------------------
 
 The own row ``peaking_time_held`` now holds the code chosen at 27 C and
-1.8 V at the four ends of 0 to 70 C and 1.62 to 1.98 V. On the shaper of
-1.23 a probe of the channel at a fixed code (outside CI, not committed)
-gave the causes below.
+1.8 V at the four ends of 0 to 70 C and 1.62 to 1.98 V. The causes below
+were first found on the shaper of 1.23 with decks that were not committed.
+Their figures are those of the present circuit at the trimmed code of each
+corner, held fixed (``make probe-held`` and ``make probe-shaper`` on the
+working tree of a8b4ff4, preamplifier extracted).
 
-* res_high_po has a tc1 of 0.514e-3. The core resistor rose from 56.9 to
-  59.0 kohm from 0 to 70 C at tt, the unit pairs' gm fell 4.3% with it and
-  the peaking time rose 5.1% (0.972 to 1.022 us at tt and 1.8 V). The
-  specification asks for res_high_po, and the kit's res_xhigh_po loses its
-  temperature coefficient in ngspice, so no mix of the two was tried.
-* From 1.62 to 1.98 V the first integrator's group delay at 200 kHz fell
-  from 228 to 215 ns at ss_cold (an AC probe of the shaper fed at ``pz``),
-  while the unit pairs' gm rose only 1.7%: ibs rises 1.9% through the
-  channel-length modulation of its 10/2 mirror, and the core about 1%.
-* The lvt 0.42/16 loads of gA and int1 put a mirror pole near 0.8 MHz
-  (estimated from the loads' gm and gate capacitance). With
-  0.42/4 loads the peaking time of out1 fell from 0.517 to 0.407 us at tt.
-* The output pair's tail sat at 0.12 V at ss_cold and 1.62 V, below its
-  0.21 V saturation voltage. The stage gain fell 10% at 1.62 V and 12% from
-  27 to 70 C, and the stage's own delay rose from 0.23 to 0.25 us.
+* res_high_po has a tc1 of 0.514e-3. From 0 to 70 C at 1.8 V and tt the
+  core resistor rises from 113.9 to 118.1 kohm (+3.7%), the gm of int1's
+  units falls 4.2% with it and the peaking time rises 4.3% (0.967 to
+  1.008 us). The specification asks for res_high_po, and the kit's
+  res_xhigh_po loses its temperature coefficient in ngspice, so no mix of
+  the two was tried.
+* From 1.62 to 1.98 V at ss_cold the first integrator's group delay at
+  200 kHz falls from 212 to 201 ns (-5.2%, the shaper fed at ``pz``) and
+  that of the whole shaper 1.7%, while the gm of int1's units rises only
+  2.1%: ibs rises 2.0% through the channel-length modulation of its mirror
+  on the core's 10/2 diode, and the core branch 1.4%. The peaking time
+  falls 3.1% over the same span at 27 C.
+* The lvt 0.42/16 loads of gA and int1 put a mirror pole at 0.77 to
+  1.10 MHz over the corners and supplies (the diodes' gm over the gate
+  capacitance of both sides at the operating point, an estimate). Shorter
+  0.42/4 loads shortened the peaking time of out1 at tt, in decks that were
+  not committed.
+* The output pair of 1.23 left its tail in triode at ss_cold and 1.62 V, so
+  the stage's gain and delay moved with supply and temperature. The pair of
+  1.25 keeps its tails at 0.53 V at ss_cold (1.25).
 
 The attempts are listed below. Figures of the held row are the lowest and
 highest of the four ends at the three corners.
@@ -431,8 +540,7 @@ highest of the four ends at the three corners.
    * - Attempt
      - Result
    * - 1. Shaper of 1.23, held over temperature only
-     - 1.0504 us at ss_cold and 70 C (whole run of 6b2a11e). Over the four
-       ends the probe gave 0.964 to 1.050 us at ss_cold.
+     - 1.0504 us at ss_cold and 70 C (whole run of 6b2a11e).
    * - 2. gA and int1 loads degenerated: short lvt devices over res_high_po
        at 0.25 V, so the resistor sets their noise and the short device the
        mirror pole
@@ -450,11 +558,16 @@ highest of the four ends at the three corners.
      - Start-up 11.8 us (limit 10 us) and a wake-up error of 29.5% at
        ff_hot. Not kept.
 
-Analysis. At ff_hot the trimmed code is 1, 16 units, and one code is a step
-of 6.25%, so the value at 27 C and 1.8 V may lie 3.1% from the target; it
-lies at 1.0096 us. From there the row leaves 4.0% for the drift to 70 C and
-1.62 V, which res_high_po's 2.4% from 27 to 70 C and the supply's 1.5%
-from 1.8 to 1.62 V fill with 0.1% to spare only without the other terms.
+Analysis. At ff_hot the trimmed code is 1, 16 units. One code there moves
+the peaking time by 4.4% toward code 0 and 3.9% toward code 2, not the
+6.25% of one unit pair in 16, because the untrimmed poles dilute the trim
+(1.32), so the value at 27 C and 1.8 V may lie about 2% from the target. It
+lies at 1.0116 us, which leaves 3.8% for the drift to 70 C and 1.62 V. The
+temperature alone takes 2.7% (27 to 70 C at 1.8 V, the core resistor
++2.4%), the supply alone 1.3% (1.8 to 1.62 V at 27 C), and both together
+4.2%, to 1.0545 us, the figure of the CI run of c5bd9f3 (``make
+probe-held`` on a8b4ff4). Elsewhere one code moves the
+peaking time by 2.1 to 2.9%.
 A smaller step at the fast end would need a larger k0, and the span then no
 longer covers the process spread with 3% at both ends (1.26). The row stays
 on the pending list with ``out_of_reach`` naming these attempts.
@@ -463,44 +576,51 @@ on the pending list with ``out_of_reach`` naming these attempts.
 --------------------------------------------
 
 The output stage's gain near 5.6 made its pair, mirrors and amplifier the
-largest shaper contributors (gona, gonb, goa and gob at 78 to 82 e- each at
-tt) and moved with temperature and supply (1.24). The steps below were run
-with ``linearity``, ``enc`` and ``peaking`` through ``signoff sim``, and
-with a 3, 15 and 30 fC transient of ``out1``, ``out2`` and ``out`` outside
-CI for the compression of each stage.
+largest shaper contributors and moved with temperature and supply (1.24).
+The steps below were run with ``linearity``, ``enc`` and ``peaking``
+through ``signoff sim``, and with 3, 15 and 30 fC transients of ``out1``,
+``out2`` and ``out`` for the compression of each stage, first in decks that
+were not committed. ``make probe-swing`` repeats those transients on the
+present circuit (on a8b4ff4, preamplifier extracted),
+and the figures of the present circuit below are its own.
 
 * int2 with eight input units against two gave a gain near four, and the
   output stage a gain near 4.2 with Rf at 0.75 of its length and Cf
   enlarged to hold Rf Cf. The ENC fell to 409, 425 and 427 e-, but out2
-  expanded 6% at 30 fC at tt as its feedback pairs compressed, the output
-  stage compressed about 6%, and the INL reached 1.02% at ss_cold.
+  expanded at 30 fC as its feedback pairs compressed, the output stage
+  compressed, and the INL reached 1.02% at ss_cold.
 * int2's feedback is now one unit pair at twice the unit current (four
-  tail units), with six input units: gain near four, linear range about 1.4
-  times a unit's, out2 within 1% of linear at 30 fC.
+  tail units), with six input units: gain near four and linear range about
+  1.4 times a unit's. The gain per fC of out2 at 30 fC lies +0.9%, -0.4%
+  and +1.3% from that at 3 fC at tt, ss_cold and ff_hot, and that of
+  ``out`` +0.5%, -1.0% and +0.9%.
 * The output pair is an lvt 20/1 pair degenerated by Rg of about 48 kohm
   between its sources, each source with its own 96-unit tail. Its gain is
   Rf/(Rg/2 + 1/gm), mostly a ratio of two res_high_po resistors; the pair's
   own 1/gm beside Rg/2 gives the rest of the spread. The ratio of the out
-  and out2 peaks at 30 fC is 3.3, 3.6 and 3.7 at ss_cold, tt and ff_hot
-  (the transient of the swing table below). Its tails keep 0.53 V at
-  ss_cold (operating point outside CI).
-* The degenerated pair first compressed 18% at ss_cold: its 6/4 pfet diode
-  loads needed 1.06 V, and the pair's drains sat 0.15 V above its sources.
-  The mirrors are now short devices over source resistors (pfet 24/1 on
-  10 kohm, nfet 12/2 on 24 kohm), the amplifier's reference is a third of
-  the supply instead of a quarter, and the pair keeps 0.3 V at ss_cold.
+  and out2 peaks at 30 fC is 3.4, 3.6 and 3.8 at ss_cold, tt and ff_hot.
+  Its tails keep 0.53 V at ss_cold.
+* The degenerated pair first compressed strongly at ss_cold: its 6/4 pfet
+  diode loads needed most of the supply, and the pair's drains sat too
+  close to its sources. The mirrors are now short devices over source
+  resistors (pfet 24/1 on 10 kohm, nfet 12/2 on 24 kohm), the amplifier's
+  reference is a third of the supply instead of a quarter, and the pair's
+  drains sit 0.30 V above its sources at ss_cold.
 * The amplifier's nfet mirror is 2/6 instead of 2/2, which
   lowered the ENC by 3 to 4 e-.
 * int1 has 14 capacitors instead of 16 and int2 six instead of eight, so
   that the codes lie at 7, 13 and 1 (1.26).
-* The termination stays gA of unit pairs, whose two sides give 72 and 70 e-
-  at tt (section 2). A res_high_po termination would not scale with the
-  trim code, so the CR pole would leave the integrators' poles over the
-  trim span; with the ENC at 432 to 450 e- it is left to the stretch goal.
+* The termination stays gA of unit pairs, whose two always-on sides give
+  76.5 and 73.9 e- at tt, 72.6 and 69.8 e- of it thermal (``make noise
+  CORNER=tt`` on a8b4ff4). A res_high_po termination
+  would not scale with the trim code, so the CR pole would leave the
+  integrators' poles over the trim span; with the ENC at 432 to 450 e-
+  (whole run of 81ff20c) it is left to the stretch goal.
 
 The input swing of each pair at 30 fC is listed below in mV at tt, ss_cold
-and ff_hot (a 30 fC transient at the trimmed code, outside CI), against the
-saturation voltage of the pair's devices from the operating point.
+and ff_hot, at the trimmed code, against the saturation voltage of the
+pair's devices at the operating point (``make probe-swing`` on the working
+tree of a8b4ff4).
 
 .. list-table::
    :header-rows: 1
@@ -510,30 +630,31 @@ saturation voltage of the pair's devices from the operating point.
      - Swing
      - Saturation voltage
    * - gA (vpz - pz)
-     - 58, 51, 68
+     - 55, 47, 63
      - 0.21, 0.19, 0.24 V
    * - int1 (pz - out1)
-     - 52, 45, 62
+     - 49, 42, 57
      - 0.21, 0.19, 0.24 V
    * - int2 input (out1 - vpz)
-     - 42, 36, 49
+     - 40, 34, 45
      - 0.21, 0.19, 0.24 V
    * - int2 feedback (out2 - vpz)
-     - 154, 128, 182
+     - 145, 121, 170
      - 0.28, 0.26, 0.32 V at twice the unit current
    * - output pair (out2 - vpz)
-     - 154, 128, 182
-     - degenerated, about 0.45 V of tail current times Rg
+     - 145, 121, 170
+     - degenerated by Rg, the devices' own 0.08, 0.07, 0.09 V
 
-``vpz`` moves 3.2 to 3.5 mV at 30 fC.
+``vpz`` moves 3.0 to 3.2 mV at 30 fC. The extraction lowers the charge gain
+by about 5% (1.29), and the swings with it.
 
 1.26 Trim span
 --------------
 
-With 15 + code units and the shaper of 1.25 the codes are 7, 13 and 1 at
-tt, ss_cold and ff_hot. The end codes leave 30/28, 7%, at the slow corner
-and 16/15, 6.7%, at the fast corner for mismatch and drift. The code is
-chosen against 0.994 us, near the centre of the drift of 1.24.
+With 15 + code units and the shaper of 1.25 the codes are 7, 13 and 1 at tt,
+ss_cold and ff_hot (CI run of c5bd9f3). The end codes leave 30/28, 7%, at the
+slow corner and 16/15, 6.7%, at the fast corner for mismatch and drift. The
+code is chosen against 0.994 us, near the centre of the drift of 1.24.
 
 1.27 Crossings of the ranges
 ----------------------------
@@ -701,19 +822,20 @@ the other blocks schematic). The worst corner is given.
 The charge gain fell by 6.1% at tt (2.907 to 2.731 uV per electron), and the
 ENC rose with it. Of the 21 fF that the extraction puts between ``fb`` and
 ``pre``, about 18 fF is the kit's extraction counting the metal 4 over the
-bottom plate inside Cf as wiring, as if the MIM's top plate did not shield
-it: a lone 14 um MIM extracts with 18 fF between its plates beside the
-device. Cf reads 5% large, so the gain reads about 5% low and the ENC about
-5% high; the pole-zero network, still schematic, keeps the 60 copies of the
-400 fF Cf, so the cancellation is off by the same 5%. The ``pulse`` bench's
-``tail_pct``, the largest excursion from five peaking times after the peak
-to the end, is -0.13% (tt), -0.15% (ss_cold) and -0.12% (ff_hot) on the
-preamplifier's schematic of b7d7cec, which carries no wire loads
-(``signoff sim`` of the pulse bench outside CI), and +0.24%, +0.20% and
-+0.37% on the extracted preamplifier in the CI run, +0.15 to +0.51% over
-the mismatch samples. The undershoot rows see no excursion below the
-baseline, so they read 0. The extraction effect is listed in
-``signoff/pending`` under ``kit_extraction``.
+bottom plate inside Cf as wiring, as if the MIM's top plate did not shield it:
+a lone 14 um MIM, drawn by the kit's generator as Cf is, extracts with 18.0 fF
+between its plates beside the device (``make probe-mim`` on the working tree
+of a8b4ff4). Cf reads 5% large, so the gain reads about 5% low and the ENC
+about 5% high; the pole-zero network, still schematic, keeps the 60 copies of
+the 400 fF Cf, so the cancellation is off by the same 5%. The ``pulse``
+bench's ``tail_pct``, the largest excursion from five peaking times after the
+peak to the end, is -0.13% (tt), -0.15% (ss_cold) and -0.12% (ff_hot) on the
+preamplifier's schematic of b7d7cec, which carries no wire loads (``signoff
+sim`` of the pulse bench outside CI), and +0.24%, +0.20% and +0.37% on the
+extracted preamplifier in the CI run, +0.15 to +0.51% over the mismatch
+samples. The undershoot rows see no excursion below the baseline, so they
+read 0. The extraction effect is listed in ``signoff/pending`` under
+``kit_extraction``.
 
 The input node carries 412 fF of wiring, 169 fF of it to ``src`` and 169 fF
 to ``fold``, nearly all inside the input array. Against the 10 pF strip and the input device's
@@ -765,7 +887,9 @@ pole-zero network does. The bench met these failures.
 * ``wake_delay`` was first the time to settle within 2% of full scale. Under
   a slow wake-up that exceeds 20 us, so the model dropped the 20 us pulse as
   charge that arrives during the preset. It is now the end of the preset's
-  swing (the output within 20% of full scale), 8.7 to 14.8 us.
+  swing (the output within 20% of full scale), 8.7 to 14.8 us over the
+  corners (``model`` through ``signoff sim`` on the working tree of
+  a8b4ff4).
 * With three equal poles, the CR-RC² of the plan, the model's pulse was
   1.64 times as wide at half height as its peaking time, against 1.17 for
   the transistors at tt (the ``pulses.txt`` of the CI run of 56fae9e). The
@@ -1066,13 +1190,15 @@ The breakdown at ff_hot is listed below.
 3. Simulation time
 ==================
 
-One whole-channel transient of 12 us with a 4 ns step takes about 7 s at tt
-on one thread, timed outside CI. Since the peaking bench holds the code at
-four ends of temperature and supply, in each mismatch sample too, the
-channel configuration's rows took 1124 s on 8 cores in the CI run of
-b7d7cec. The whole of ``.ci/run``, with the layout, the preamplifier's
-configuration (DRC, LVS, extraction, its loop row and its planted fault) and
-the channel's planted fault, took 1204 s on a clean clone of b7d7cec.
+One whole-channel transient of 12 us with a 4 ns step, with the preamplifier
+extracted, takes 10 to 14 s at any of the three corners on one thread, with
+two such runs side by side (two runs of ``make probe-held`` on the working
+tree of a8b4ff4). Since the peaking bench holds the code at four ends of
+temperature and supply, in each mismatch sample too, the channel
+configuration's rows took 1124 s on 8 cores in the CI run of b7d7cec. The
+whole of ``.ci/run``, with the layout, the preamplifier's configuration (DRC,
+LVS, extraction, its loop row and its planted fault) and the channel's planted
+fault, took 1204 s on a clean clone of b7d7cec.
 
 The ``model`` bench runs 15 or 16 transients and two operating points of
 the channel at each corner, the wake-up transient alone 43 us long, and the
@@ -1083,3 +1209,34 @@ clone of that commit. With the five-pole model the CI run of c5bd9f3 took
 1058 s for the channel's rows, 133 s for its faults and 1263 s in all. The model sweeps (``make model-sweeps``) run about
 170 model simulations of 320 us in Icarus, about 10 minutes for the three
 corners on one thread.
+
+The probes in ``benches/probes/`` run outside CI, one make target each.
+Every target but ``probe-mim`` runs ``signoff sim`` of
+``benches/probes/probes.toml`` at the three corners with two ngspice
+processes side by side, holds the trimmed codes of the CI run of c5bd9f3 and
+writes its figures to ``build/probes/NAME/figures.txt``. Their wall times on
+a8b4ff4 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - Target
+     - Figures
+     - Time
+   * - ``probe-wakeup``
+     - levels, timers and 30 fC pulses after enable (1.19)
+     - 5 min 5 s
+   * - ``probe-held``
+     - peaking time at the held code over temperature and supply, and the
+       neighbouring codes (1.24)
+     - 4 to 5 min
+   * - ``probe-shaper``
+     - group delay of int1 and the shaper at 200 kHz over supply (1.24)
+     - 53 s
+   * - ``probe-swing``
+     - rest levels, 30 fC swings and compression (1.14, 1.15, 1.25)
+     - 1 min 20 s
+   * - ``probe-mim``
+     - extraction of a lone 14 um MIM (1.29)
+     - 2 s

@@ -17,6 +17,8 @@ CORE_SEGMENTS = 2
 CORE_SEGMENT_L = 57
 MIRROR_W = 10
 MIRROR_L = 2
+CASCODE_L = 1
+CASCODE_SEGMENTS = 6
 
 # outputs, in core units
 IBS_SHARE = 1.1
@@ -43,9 +45,10 @@ KEEP_SEGMENTS = 29
 KEEP_SEGMENT_L = 100
 
 # shaper common mode
-VPZ_TOP = 5
-VPZ_BOTTOM = 13
-VPZ_SEGMENT_L = 25
+VPZ_SHARE = 17.6
+VPZ_UNITS = 128
+VPZ_SEGMENTS = 1
+VPZ_SEGMENT_L = 27.5
 VPZ_CAPS = 4
 VPZ_CAP_SIDE = 50
 
@@ -87,9 +90,21 @@ out()
 out("* core resistor")
 resistor_chain("rc", "nr", "vss", CORE_SEGMENTS, CORE_SEGMENT_L, "about 0.77 uA a branch at tt")
 out()
-out("* pmos mirror")
-pfet("pa", "vp", "vp", "vdd", MIRROR_W, MIRROR_L)
-pfet("pb", "vn", "vp", "vdd", MIRROR_W, MIRROR_L)
+out("* pmos mirror, cascoded")
+out("* Uncascoded, the mirrors' channel-length modulation raised ibs by 1.9% from")
+out("* 1.62 to 1.98 V and moved the peaking time with it.")
+pfet("pa", "pac", "vp", "vdd", MIRROR_W, MIRROR_L)
+pfet("pac", "vp", "vpc", "pac", MIRROR_W, CASCODE_L)
+pfet("pb", "pbc", "vp", "vdd", MIRROR_W, MIRROR_L)
+pfet("pbc", "vn", "vpc", "pbc", MIRROR_W, CASCODE_L)
+out()
+out("* cascode gate, a core-current drop and a cascode's Vsg below vdd")
+out("* The mirror devices keep the resistor's drop, about 0.2 V, across them.")
+resistor_chain("rcc", "vdd", "cct", CASCODE_SEGMENTS, CORE_SEGMENT_L)
+pfet("ccd", "vpc", "vpc", "cct", MIRROR_W, CASCODE_L)
+for index in range(CORE_UNITS):
+    nfet(f"ccs{index + 1}", "vpc", "vn", "vss", UNIT_W, UNIT_L)
+pfet("ccoff", "vpc", "pdb", "vdd", 0.42, 0.5)
 out()
 out("* power-down clamps")
 pfet("offp", "vp", "pdb", "vdd", 0.42, 0.5)
@@ -105,13 +120,15 @@ for index in range(CORE_UNITS):
     nfet(f"suk{index + 1}", "su", "vn", "vss", UNIT_W, UNIT_L)
 nfet("suo", "su", "pd", "vss", 0.42, 0.5)
 nfet("sui", "vp", "su", "vss", 0.42, 1)
+nfet("suc", "vpc", "su", "vss", 0.42, 1, "the cascodes conduct before the core does")
 out()
 
 ruled("Output currents")
 out(f"* ibs, {IBS_SCALE} times {IBS_SHARE} core branches")
 out("* Four times the current into four times the shaper's diode units keeps the")
 out("* tail gate level and puts the node's time constant on 48 pF near 1.7 us.")
-pfet("sp", "ibs", "vp", "vdd", MIRROR_W * IBS_SHARE * IBS_SCALE, MIRROR_L, "puts both process ends inside the trim range")
+pfet("sp", "spc", "vp", "vdd", MIRROR_W * IBS_SHARE * IBS_SCALE, MIRROR_L, "puts both process ends inside the trim range")
+pfet("spc", "ibs", "vpc", "spc", MIRROR_W * IBS_SHARE * IBS_SCALE, CASCODE_L)
 out()
 out("* ibs boost while the preset holds")
 out("* ibs drives the gates of every shaper tail, about 48 pF, and alone would")
@@ -130,10 +147,12 @@ for index in range(8 * IBS_SCALE * IBS_BOOST):
 out()
 out(f"* ibn, {IBN_UNITS} core branches")
 for index in range(IBN_UNITS):
-    pfet(f"np{index + 1}", "ibn", "vp", "vdd", MIRROR_W, MIRROR_L)
+    pfet(f"np{index + 1}", "npc", "vp", "vdd", MIRROR_W, MIRROR_L)
+pfet("npc", "ibn", "vpc", "npc", MIRROR_W * IBN_UNITS, CASCODE_L)
 out()
 out("* nmos mirror reference")
-pfet("rp", "vnr", "vp", "vdd", MIRROR_W, MIRROR_L)
+pfet("rp", "rpc", "vp", "vdd", MIRROR_W, MIRROR_L)
+pfet("rpc", "vnr", "vpc", "rpc", MIRROR_W, CASCODE_L)
 nfet("rn", "vnr", "vnr", "vss", SINK_W, SINK_L)
 out()
 out(f"* ibp, {IBP_UNITS} core branches")
@@ -180,16 +199,27 @@ nfet("hln", "holdl", "hdb", "vss", 0.42, 0.5)
 out()
 
 ruled("Shaper common mode")
-out("* switched divider, 0.72 of vdd at about 4 uA")
-pfet("zs", "zt", "pd", "vdd", 2, 0.5)
-resistor_chain("rzt", "zt", "vpz", VPZ_TOP, VPZ_SEGMENT_L)
-resistor_chain("rzb", "vpz", "vss", VPZ_BOTTOM, VPZ_SEGMENT_L)
+out("* reference, a unit diode and a core-current drop, near 1.15 V at any supply")
+out("* The shaper pairs' gm follows the level of vpz through their body effect,")
+out("* and a divider of vdd moved the peaking time by 2.3% over the supply range.")
+out("* The diode units run at the density of the ibs units, where Vgs barely")
+out("* moves with temperature, and the resistor drop is the core's own drop")
+out("* scaled by a resistor ratio. The large current charges the filter within")
+out("* a few microseconds after enable.")
+pfet("zp", "vzr", "vp", "vdd", MIRROR_W * VPZ_SHARE, MIRROR_L)
+resistor_chain("rz", "vzr", "zd", VPZ_SEGMENTS, VPZ_SEGMENT_L)
+for index in range(VPZ_UNITS):
+    nfet(f"zd{index + 1}", "zd", "zd", "vss", UNIT_W, UNIT_L)
+nfet("zoff", "vzr", "pd", "vss", 0.42, 0.5)
+out()
+out("* reference filter, bypassed until the wake-up hold ends")
+out("* The reference carries the core's noise, about 400 e- at the output")
+out("* unfiltered, and the vpz node draws no current, so a gigaohm is free.")
+out("xvzf      vzr     vpz     holdl   vnk     vdd  vss  gate_filter")
 out()
 out("* vpz filter")
-out("* The shaper pairs couple the pz swing into vpz through their gates, and the")
-out("* divider alone would hand that charge back to pz as a slow tail. Twenty")
-out("* picofarads hold the kick under 2 mV and filter the divider noise below the")
-out("* shaper passband.")
+out("* The shaper pairs couple the pz swing into vpz through their gates. Twenty")
+out("* picofarads hold the kick under 2 mV.")
 for index in range(VPZ_CAPS):
     netlist.mim(f"cz{index + 1}", "vpz", "vss", VPZ_CAP_SIDE)
 out()

@@ -11,6 +11,8 @@ RATIO = 60
 MF_W = 2
 MF_L = 8
 CF_SIDE = 14
+# Cf's wiring in the drawn preamplifier, 4.7 fF between fb and pre, sixty times
+WIRE_SIDE = 11.7
 
 netlist = Netlist(column=5, digits=4)
 out = netlist.out
@@ -37,6 +39,8 @@ out()
 out(f"* ratio capacitor, {RATIO} copies of Cf")
 for index in range(RATIO):
     netlist.mim(f"cz{index + 1}", "pz", "pre", CF_SIDE)
+out("* Cf's extracted wiring, scaled by the ratio")
+netlist.mim("czw", "pz", "pre", WIRE_SIDE)
 out()
 out("* estimated wire load of the Mz drains")
 out("cw_zs  zs    vss  150f")

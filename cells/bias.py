@@ -48,7 +48,7 @@ KEEP_SEGMENT_L = 100
 VPZ_SHARE = 17.6
 VPZ_UNITS = 128
 VPZ_SEGMENTS = 1
-VPZ_SEGMENT_L = 27.5
+VPZ_SEGMENT_L = 30.2
 VPZ_CAPS = 4
 VPZ_CAP_SIDE = 50
 
@@ -88,7 +88,7 @@ for index in range(CORE_UNITS * CORE_RATIO):
     nfet(f"gk{index + 1}", "vp", "vn", "nr", UNIT_W, UNIT_L)
 out()
 out("* core resistor")
-resistor_chain("rc", "nr", "vss", CORE_SEGMENTS, CORE_SEGMENT_L, "about 0.77 uA a branch at tt")
+resistor_chain("rc", "nr", "vss", CORE_SEGMENTS, CORE_SEGMENT_L, "about 0.82 uA a branch at tt")
 out()
 out("* pmos mirror, cascoded")
 out("* Uncascoded, the mirrors' channel-length modulation raised ibs by 1.9% from")
@@ -126,7 +126,7 @@ out()
 ruled("Output currents")
 out(f"* ibs, {IBS_SCALE} times {IBS_SHARE} core branches")
 out("* Four times the current into four times the shaper's diode units keeps the")
-out("* tail gate level and puts the node's time constant on 48 pF near 1.7 us.")
+out("* tail gate level and puts the node's time constant on 48 pF at 1 to 3 us.")
 pfet("sp", "spc", "vp", "vdd", MIRROR_W * IBS_SHARE * IBS_SCALE, MIRROR_L, "puts both process ends inside the trim range")
 pfet("spc", "ibs", "vpc", "spc", MIRROR_W * IBS_SHARE * IBS_SCALE, CASCODE_L)
 out()
@@ -219,7 +219,7 @@ out("xvzf      vzr     vpz     holdl   vnk     vdd  vss  gate_filter")
 out()
 out("* vpz filter")
 out("* The shaper pairs couple the pz swing into vpz through their gates. Twenty")
-out("* picofarads hold the kick under 2 mV.")
+out("* picofarads hold the kick to a few millivolts.")
 for index in range(VPZ_CAPS):
     netlist.mim(f"cz{index + 1}", "vpz", "vss", VPZ_CAP_SIDE)
 out()

@@ -25,7 +25,10 @@ gm-C chain of identical unit pairs: a termination (gA), two integrators
 (int1 and int2) and an output stage whose gain is mostly a ratio of two
 res_high_po resistors. The 4-bit trim switches whole unit pairs, so the
 shaper's gm goes as 15 + code. The constant-gm bias on res_high_po, with its
-start-up, feeds every block. The keep-alive, the gigaohm gate filters and
+start-up and cascoded pfet mirrors, feeds every block. The shaper's
+common-mode level vpz is a reference of its own, a unit diode and a scaled
+core-current drop near 1.15 V at every supply, behind a gigaohm filter, so
+the peaking time does not follow the supply through the pairs' body effect. The keep-alive, the gigaohm gate filters and
 the wake-up timers serve the power-down and the wake-up (section 6).
 
 The block diagram is shown below.

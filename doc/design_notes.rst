@@ -569,8 +569,10 @@ temperature alone takes 2.7% (27 to 70 C at 1.8 V, the core resistor
 probe-held`` on a8b4ff4). Elsewhere one code moves the
 peaking time by 2.1 to 2.9%.
 A smaller step at the fast end would need a larger k0, and the span then no
-longer covers the process spread with 3% at both ends (1.26). The row stays
-on the pending list with ``out_of_reach`` naming these attempts.
+longer covers the process spread with 3% at both ends (1.26). The row stood
+on the pending list with ``out_of_reach`` naming these attempts, which stay
+in ``doc/attempts`` as its history. Revision 3 meets it by removing the
+supply term at its source (1.33).
 
 1.25 Output stage with a resistor-ratio gain
 --------------------------------------------
@@ -706,6 +708,50 @@ linear 4-bit code with that span (k0 = 13) steps 7.7% at its fast end, more
 than the 5% either side of 1 us that the row allows. The misses are listed
 in ``signoff/pending`` under ``corner_crossings``; no block stopped working.
 
+Revision 3 ran ``make crossings`` again on ef096d6, with the preamplifier
+extracted (10 min 49 s wall time on 8 cores). The worst figures are listed
+below beside those of 81ff20c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Bench and row
+     - Worst figure on ef096d6
+     - Result
+   * - ``loop``, preamp_phase_margin
+     - 73.2 deg at ss_hot_low
+     - met
+   * - ``shaper_loop``, shaper_phase_margin
+     - 69.0 deg at ff_rc_high
+     - met
+   * - ``startup``, bias_startup
+     - 8.44 us at ff_rc_high
+     - met
+   * - ``pulse``, function and undershoot
+     - 0.322 V at ss_rc_low; 0.07% at ff_rc_high; tail +0.72% at
+       ss_rc_low
+     - met
+   * - ``enc``, enc
+     - 527 e- at ss_hot_low (411 to 505 e- elsewhere)
+     - met against 600 e-
+   * - ``peaking``, peaking_time
+     - 1.088 us at ff_rc_high, at code 15
+     - missed
+   * - ``peaking``, peaking_time_held
+     - 0.834 to 0.988 us at ss_rc_low, at code 0 (0.834 us at 70 C and
+       1.62 V); 1.066 to 1.095 us at ff_rc_high, at code 15
+     - missed
+
+The locked crossings of process with passives stay inside the trim, and
+ss_hot_low and both ff crossings at 1.62 V now hold the peaking time within
+0.972 to 1.024 us. With the passives against the transistors the code runs
+out at both ends, as before. At ss with R and C low, 70 C and 1.62 V, the
+shaper's pairs and loads run out of headroom (1.34), its gain falls and the
+peaking time shortens by 14%. The vpz of revision 3 rises about 75 mV from
+0 to 70 C, which takes that much from the loads there. The ENC at
+ss_hot_low rose from 501 to 527 e- for the same reason.
+
 1.28 Preamplifier layout
 ------------------------
 
@@ -745,6 +791,15 @@ The drawing met these failures.
   needed); they are 1.3 um apart.
 * Magic leaves a failed script at its prompt and exits 0, so ``make layout``
   removes the GDS first and fails when the script did not write it again.
+* The kit's generator covers the whole top plate of a MIM with via3 and
+  metal 4, and the kit's extraction counts that metal 4 against the bottom
+  plate (1.29). Revision 3 regenerates Cf after its placement with the
+  smallest contact, one column of via3 under the ``fb`` rise, so metal 4
+  covers 12 um2 of Cf instead of 193 um2. ``fb`` to ``pre`` fell from
+  21.1 fF to 4.7 fF and the loop margin rose from 71.96 to 72.54 degrees
+  (``signoff run signoff/preamp.toml`` on 246983b and on its parent). The
+  regeneration keeps the placement line that the planted ``cf_short`` fault
+  edits.
 
 ``signoff run signoff/preamp.toml`` in the CI run of b7d7cec passed DRC
 (kit deck and Magic) and LVS (136 devices, 15 ports) on the preamplifier,
@@ -1001,6 +1056,97 @@ passes it to the output as a baseline shift, so at 300 kHz the peaks of 15 fC ri
 to 2.8% and at 1 MHz, one pulse a peaking time, they pile up. No row of the
 specification sets a rate, and no transistor run checked these train
 figures.
+
+1.33 Revision 3: the held peaking time
+--------------------------------------
+
+The shaper's unit pairs sit with their sources one Vgs below vpz, so their
+body effect, and with it their gm, follows the level of vpz. vpz came from a
+res_high_po divider at 0.72 of vdd, so it moved 0.26 V over 1.62 to 1.98 V
+and carried the supply into every trimmed time constant. ibs added its own
+2.0% through the channel-length modulation of the bias core's 10/2 mirrors
+(``make probe-held`` and ``make probe-shaper`` on a8b4ff4, 1.24).
+
+* vpz is now a reference of its own in the bias block: a pfet copy of 17.6
+  core branches into one res_high_po segment and 128 unit diodes at the ibs
+  density. The diode's Vgs barely moves with temperature there, and the
+  resistor drop is the core's own drop scaled by a resistor ratio, so vpz
+  sits near 1.15 V at every supply and rises with temperature. The node
+  draws no current, so it is fed through a gigaohm gate filter that is
+  bypassed until the wake-up hold ends. The 20 pF on vpz stay.
+* The core's pfet mirrors and the ibs, ibn and nmos-reference outputs are
+  cascoded. The cascode gate is a cascode device's Vsg and a core-current
+  drop on six res_high_po segments below vdd, so the mirror devices keep
+  that drop across them. The start-up pulls the cascode gate low
+  with vp, and pd pulls it to the supply.
+* Cz carries one 11.7 um MIM unit beside its sixty copies of Cf, sixty times
+  the 4.7 fF of wiring that the drawn Cf keeps between ``fb`` and ``pre``
+  (1.28, R3-4).
+
+The table below gives the held code's drift over the ranges at the trimmed
+codes of each corner, in percent of the value at 27 C and 1.8 V (``make
+probe-held`` on ef096d6, preamplifier extracted; the probe holds the fast
+corner at code 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - End
+     - tt, code 7
+     - ss_cold, code 13
+     - ff_hot, code 1
+   * - 0 C, 1.8 V
+     - -1.30
+     - -1.49
+     - -1.08
+   * - 70 C, 1.8 V
+     - +2.45
+     - +2.59
+     - +2.47
+   * - 27 C, 1.62 V
+     - +0.72
+     - +0.83
+     - +0.23
+   * - 27 C, 1.98 V
+     - -0.27
+     - -0.33
+     - -0.24
+   * - 0 C, 1.98 V
+     - -1.63
+     - -1.84
+     - -1.38
+   * - 70 C, 1.62 V
+     - +2.87
+     - +2.80
+     - +2.39
+
+ibs now moves 0.6% over the supply range (2.0% before) and int1's gm 0.3%.
+The peaking time still moves 0.5 to 1.2% from 1.98 to 1.62 V at 27 C and
+0 C, more than the 0.5% that the revision aimed at, and 0.1 to 0.6% at
+70 C. Most of what is left is the output amplifier, whose reference stays at
+a third of vdd and whose input pair has little headroom at 1.62 V (1.34).
+The drift envelope from the trim point is -1.8% to +2.9%, so a code that
+lands within half a step of the 0.994 us target stays inside 0.96 to
+1.04 us. With one code at the fast end still 3.8 to 4.4% (code 2 is now
+chosen there), the row is met at every corner (section 4 of the
+datasheet gives the figures of the CI run).
+
+The steps below failed on the way.
+
+* The first cut of the reference ran at 4.4 core branches into 132 kohm and
+  fed vpz directly. The review of the plan (design review BR1) expected the
+  core's noise current across the resistor to reach the output, and a noise
+  run of that cut showed the bias core's devices at the top of the
+  breakdown. The gigaohm filter removes it; the larger current then lets the
+  reference settle within the preset.
+* With a 0.2 V drop for the cascode gate, the gate's own sink left
+  saturation at 1.62 V. Six segments instead of nine keep it saturated.
+* With the cascoded bias the timers that run on copies of ibp ended the
+  preset earlier at ff_hot, before ibn had settled, and the sink gate filter
+  kept ``sg`` about 0.35 V above its DC level. The wake-up pulses then read
+  up to 6.5% low at ff_hot 100 us after enable (``wakeup_held`` through
+  ``signoff sim`` on ef096d6). The release is treated in 1.35.
 
 2. Noise by block
 =================

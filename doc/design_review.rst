@@ -329,3 +329,189 @@ of b7d7cec.
 
 Mf is drawn beside Cf with the generator's own orientation, the one the 60
 pole-zero copies must have when the pole-zero network is drawn.
+
+6. Findings on revision 2 as built
+==================================
+
+A review of main at 305a9e7 read the netlists and ran the channel's
+waveforms, wake-up and operating points at every corner from the CI run's own
+netlists. The channel met every binding row at the three corners but not
+everywhere between them. Its findings are repaired by revision 3 and listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - ``peaking_time_held`` read 1.0545 us at ff, 70 C and 1.62 V. The
+       held code drifted 1.3% with the supply from 1.8 to 1.62 V at 27 C
+       and 4.2% with supply and temperature together (``make probe-held``
+       on a8b4ff4).
+     - serious
+     - vpz, the shaper's common-mode level, came from a divider at 0.72 of
+       vdd, and the unit pairs' gm follows their source level through the
+       body effect. vpz is now a unit diode at the ibs density plus the
+       core current on a res_high_po ratio, behind a gigaohm filter, near
+       1.15 V at every supply. The bias core's pfet mirrors and the ibs,
+       ibn and nmos-reference outputs are cascoded, so ibs moves 0.6% over
+       the supply range instead of 2.0% (design notes 1.33).
+     - ``spec:peaking_time_held`` at every corner, met and off the pending
+       list; ``make probe-held``
+   * - R3-2
+     - After a wake-up at ff_hot vgf overshot its DC level by about 66 mV
+       and returned over about 0.5 ms, the sink gate ``sg`` sat 52 to
+       140 mV from its DC level, and a pulse 60 us after enable peaked
+       0.83% low. The ``wakeup`` row samples only 20 us.
+     - serious
+     - SEE_R3_2
+     - ``spec:wakeup_held`` (own row, 30 fC at 20, 50, 100 and 200 us after
+       enable in one transient) at every corner
+   * - R3-3
+     - The PMOS load cascode had 18 mV of vds - vdsat at ff_hot and was in
+       triode 90 us after a wake-up; the folding sink had 32 mV at ss_cold
+       and none after a wake-up.
+     - moderate
+     - SEE_R3_3
+     - ``make margins`` (benches/probes/margins.py), results in design
+       notes 1.34
+   * - R3-4
+     - The kit's extraction counted the metal 4 over Cf's bottom plate as
+       wiring, 18 fF of the 21 fF between ``fb`` and ``pre``, and the
+       pole-zero tail was +0.20 to +0.37%.
+     - moderate
+     - Cf is contacted by one via column under the ``fb`` rise, so metal 4
+       covers 12 um2 of it instead of 193 um2, and ``fb`` to ``pre`` reads
+       4.7 fF. Cz carries sixty times that as one 11.7 um MIM unit.
+     - ``pulse.tail_pct`` within +-0.2% at every corner;
+       ``signoff run signoff/preamp.toml`` SIGNOFF PASS; ``make probe-mim``
+   * - R3-5
+     - Many figures in the design notes came from probe decks that were not
+       committed, and ``make crossings`` had run on the schematic of
+       81ff20c.
+     - minor
+     - Five probes are committed (``make probe-wakeup``, ``probe-held``,
+       ``probe-shaper``, ``probe-swing``, ``probe-mim``), and with
+       ``make margins`` they re-measured every figure that still describes
+       the circuit. The others were removed with their cause and fix kept
+       in words. ``make crossings`` ran again with the preamplifier
+       extracted.
+     - design notes 1.27 and 3
+   * - R3-6
+     - ``reference_notes`` stood in ``signoff/pending`` for four errors in
+       the shared notes.
+     - minor
+     - The shared notes now give the detector's 2qI as 64 e-, gmin and
+       abstol for gigaohm nodes, the 0.4201 um pfet finger and the missing
+       n-well diode model. The row is removed.
+     - ``signoff/pending``
+
+7. Findings on revision 3 of the plan
+=====================================
+
+Revision 3's plan (a supply-independent vpz, cascoded bias mirrors, the trim
+target centred on the drift, gigaohm filters released at their DC levels,
+re-centred cascode references and the row ``wakeup_held``) was given to a
+reviewer with the specification and the plan only, to break it before it was
+built. Its findings are listed below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR1
+     - A vpz reference fed by a pfet copy of the core current carries the
+       core's noise current across its resistor, and the 20 pF filter does
+       little at 160 kHz. The reviewer estimated 150 to 450 e- at the
+       output, since pz follows vpz only through Cz/gA.
+     - serious
+     - The reference feeds vpz through a gigaohm gate filter, bypassed
+       until the wake-up hold ends. vpz draws no current, so the filter
+       costs nothing at DC. The bias block's share at tt is below that of
+       the divider it replaces.
+     - ``enc`` at every corner; ``make noise``
+   * - BR2
+     - 3.4 uA into 20 pF and a 180 kohm string would leave vpz about 12 mV
+       low and rising at 20 us after enable.
+     - serious
+     - The reference runs at 17.6 core branches (about 14 uA) into 128
+       unit diodes and 14 kohm, so it charges the filter within a few
+       microseconds and its time constant is under 1 us. The filter is
+       bypassed until the hold ends.
+     - ``wakeup`` and ``wakeup_held`` at every corner
+   * - BR3
+     - A cascode gate fed by a copy of the core current carries nothing
+       while the core is off, so the core could stay off or start slowly.
+     - serious
+     - The start-up pulls the cascode gate low together with vp, and pd
+       pulls it to the supply.
+     - ``spec:bias_startup`` at every corner; ``spec:powerdown_current``
+   * - BR4
+     - Releases planned from analog timers run late at ss, and a release
+       within a few microseconds of the first pulse steps the sinks.
+     - moderate
+     - SEE_BR4
+     - ``wakeup`` at every corner; ``make probe-wakeup``
+   * - BR5
+     - The supply terms of vpz and ibs do not add up to the measured 2.3%,
+       so a term from the output amplifier's reference at a third of vdd
+       would remain.
+     - moderate
+     - Confirmed: with vpz and ibs fixed the held code still moves 0.5 to
+       1.2% over 1.62 to 1.98 V (``make probe-held`` on ef096d6), against
+       the 0.5% aimed at. The reference at a third of vdd is kept; the
+       held row is met with 2.6% to spare and the residual is recorded in
+       design notes 1.33.
+     - ``spec:peaking_time_held``; ``make probe-held``
+   * - BR6
+     - The linear 15 + code trim keeps a step of 3.6 to 4.4% at the fast
+       end, above the plan's 3%; scaling every time constant with the code
+       would make it larger, and the budget added a one-sided drift to a
+       centred target.
+     - moderate
+     - The trim is kept. The budget is now half a step plus half the
+       drift envelope plus mismatch, and one target (0.994 us) serves
+       every corner and sample. The held row is met at every corner with
+       the fast corner at code 2.
+     - ``spec:peaking_time_held``, ``spec:peaking_time_mismatch``
+   * - BR7
+     - If wakeup_held took its reference from the same transient, a slow
+       drift would move every pulse alike and pass.
+     - moderate
+     - The settled peak comes from a separate run that starts from the
+       operating point with pd low. Pulses later than 200 us are not in
+       the row; ``make probe-wakeup`` follows the nodes further.
+     - ``spec:wakeup_held``
+   * - BR8
+     - A vpz that rises with temperature costs the pfet loads headroom at
+       ss, 70 C and 1.62 V.
+     - moderate
+     - Confirmed by ``make margins``: vpz rises about 75 mV from 0 to
+       70 C. The loads and tails at ss, 70 C and 1.62 V stay under 0.1 V
+       (design notes 1.34).
+     - ``make margins``; ``make crossings`` (ss_hot_low)
+   * - BR9
+     - At ss_cold and 1.62 V the folding node has a window of 0.11 to
+       0.16 V for both the sink's and the cascode's margin, and the
+       follower sink keeps 0.1 V only with a vdsat under 0.14 V.
+     - moderate
+     - SEE_BR9
+     - ``make margins``
+   * - BR10
+     - The model scales the peaking time as 1/(k0 + code) and its wake-up
+       has none of the release sequence.
+     - minor
+     - The model bench refits k0 from the end codes at each corner, and
+       ``model_agreement`` judges it at the trimmed code. The wake-up
+       sequence is not modelled; the datasheet says so.
+     - ``spec:model_agreement``

@@ -73,9 +73,9 @@ ROLES = {
     },
     "bias": {
         "bias": r"gm\d+|gk\d+|pa|pb|sp|np\d+|rp|rn|pn\d+|inr|srk|mrp|mr|bt\d+|bip|bin|bld|blo"
-                r"|kn|kk\d+|kpa|kpb|ikr|iks\d+|kcs|kcr",
-        "switch": r"invp|invn|offp|offn|offr|sua|sub|suk\d+|suo|sui|sbi|sbj|sbp|sbs|sbw|sbd\d+"
-                  r"|hdp|hdn|hlp|hln|zs|ksp|ksk\d+|ksi",
+                r"|kn|kk\d+|kpa|kpb|ikr|iks\d+|kcs|kcr|pac|pbc|spc|npc|rpc|ccd|ccs\d+|zp|zd\d+",
+        "switch": r"invp|invn|offp|offn|offr|sua|sub|suk\d+|suo|sui|suc|sbi|sbj|sbp|sbs|sbw|sbd\d+"
+                  r"|hdp|hdn|hlp|hln|zs|zoff|ccoff|ksp|ksk\d+|ksi",
     },
     "gate_filter": {
         "bias": r"mb1|md",

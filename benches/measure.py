@@ -40,6 +40,17 @@ def _vectors(time, value):
 # Pulse shape
 # ------------------------------------------------------------------------------
 
+def baseline_before(time, value, arrival):
+    """Mean over the last fifth of the time before the charge arrives."""
+    time, value = _vectors(time, value)
+    if not time[0] < arrival < time[-1]:
+        raise MeasureError("arrival time outside the waveform")
+    quiet = (time < arrival) & (time >= arrival - 0.2 * (arrival - time[0]))
+    if numpy.count_nonzero(quiet) < 3:
+        raise MeasureError("too few samples before the charge arrives")
+    return float(numpy.mean(value[quiet]))
+
+
 def pulse(time, value, arrival, settle=None):
     """Peak above baseline, peaking time, undershoot and tail of a positive
     pulse.
@@ -53,14 +64,7 @@ def pulse(time, value, arrival, settle=None):
     a CR-RC^2 pulse alone has fallen under 0.2 % there. It is zero where the
     waveform ends before that."""
     time, value = _vectors(time, value)
-    if not time[0] < arrival < time[-1]:
-        raise MeasureError("arrival time outside the waveform")
-
-    before = time < arrival
-    quiet = before & (time >= arrival - 0.2 * (arrival - time[0]))
-    if numpy.count_nonzero(quiet) < 3:
-        raise MeasureError("too few samples before the charge arrives")
-    baseline = float(numpy.mean(value[quiet]))
+    baseline = baseline_before(time, value, arrival)
 
     after = numpy.nonzero(time > arrival)[0]
     index = int(after[numpy.argmax(value[after])])

@@ -91,7 +91,7 @@ def block_runs(channel, code):
     passed = -extract.transferred_charge(time, small["probe"] - quiet["probe"],
                                          arrival - 0.2e-6, arrival + FAST_WINDOW)
     ratio_cap = extract.fast_ratio(passed, SMALL, ratio_dc, FAST_WINDOW, tau_decay)
-    baseline = measure.pulse(time, quiet["out"], arrival)["baseline"]
+    baseline = measure.baseline_before(time, quiet["out"], arrival)
 
     # shaper, driven at pz with the fast charge of the front end
     # The real chain has more poles than CR-RC^2 (output stage, mirrors), so the

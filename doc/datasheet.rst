@@ -157,7 +157,11 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands in ``signoff/pending``.
 
 The table below holds every row as the sign-off command judged it in the CI
-run of c5bd9f3, against the specification's limits. The preamplifier is
+run of c5bd9f3, against the specification's limits. Revision 3 (the
+supply-independent vpz, the cascoded bias and the drawn Cf on one via
+column) changes these figures; the README gives those of the CI run of
+a04e0e1, and this table has not been brought up to them yet, except the
+held peaking time. The preamplifier is
 extracted from its layout (capacitance only), and the pole-zero network, the
 shaper and the bias are schematic netlists with junction areas and estimated
 wire loads. The sign-off command labels such a mixed run "schematic". Only
@@ -214,14 +218,12 @@ transistors. The worst corner is given.
    * - Peaking time held at 0 and 70 C and 1.62 and 1.98 V
        (``peaking_time_held``, own row)
      - 0.95 to 1.05 us
-     - 0.956 to 1.0545 us
-     - ff_hot at 70 C and 1.62 V
-     - CI run of c5bd9f3, preamplifier extracted
-     - not met, out of reach after three recorded attempts (design notes
-       1.24 and 1.32). At the fast corner the code sits at 1.0116 us at
-       27 C and 1.8 V, and the +2.7% from 27 to 70 C and the +1.3% from
-       1.8 to 1.62 V take it past 1.05 us (``make probe-held`` on the
-       working tree of a8b4ff4). Listed in ``signoff/pending``.
+     - 0.968 to 1.014 us
+     - ff_hot to ss_cold
+     - CI run of a04e0e1, preamplifier extracted
+     - met with revision 3 (design notes 1.33). On c5bd9f3 it read 0.956
+       to 1.0545 us and was out of reach after three recorded attempts
+       (design notes 1.24, ``doc/attempts/``).
    * - Full scale at 30 fC, typical (``function_tt``)
      - 0.15 to 1.0 V
      - 0.514 V
@@ -358,10 +360,12 @@ Trimmed at the corner's own supply and temperature, the peaking time lies
 between 0.982 and 1.031 us, and before trim at code 8 it spans 0.818 to
 1.115 us (CI run of c5bd9f3). With the code held, the peaking time at the
 four ends of 0 to 70 C and 1.62 to 1.98 V spans 0.956 to 1.0545 us (CI run
-of c5bd9f3, preamplifier extracted). The own row ``peaking_time_held`` is
-therefore not met, at ff_hot, 70 C and 1.62 V only, and stays in
-``signoff/pending`` as out of reach after three recorded attempts
-(``doc/attempts/``). At ff_hot the code is 1 and the peaking time at 27 C
+of c5bd9f3, preamplifier extracted). On c5bd9f3 the own row
+``peaking_time_held`` was therefore not met at ff_hot, 70 C and 1.62 V, and
+stood out of reach after three recorded attempts (``doc/attempts/``).
+Revision 3 meets it, 0.968 to 1.014 us in the CI run of a04e0e1, with the
+fast corner at code 2 (design notes 1.33). The rest of this section
+describes c5bd9f3. At ff_hot the code is 1 and the peaking time at 27 C
 and 1.8 V is 1.0116 us, 1.8% above the target. With the code held, 70 C
 alone adds 2.7% (the res_high_po core resistor rises 2.4% from 27 C),
 1.62 V alone adds 1.3%, and both together add 4.2%, to 1.0545 us (``make

@@ -748,7 +748,7 @@ ss_hot_low and both ff crossings at 1.62 V now hold the peaking time within
 0.972 to 1.024 us. With the passives against the transistors the code runs
 out at both ends, as before. At ss with R and C low, 70 C and 1.62 V, the
 shaper's pairs and loads run out of headroom (1.34), its gain falls and the
-peaking time shortens by 14%. The vpz of revision 3 rises about 75 mV from
+peaking time shortens by 14%. The vpz of revision 3 rises 74 mV (tt, 1.62 V) from
 0 to 70 C, which takes that much from the loads there. The ENC at
 ss_hot_low rose from 501 to 527 e- for the same reason.
 
@@ -1148,6 +1148,83 @@ The steps below failed on the way.
   up to 6.5% low at ff_hot 100 us after enable (``wakeup_held`` through
   ``signoff sim`` on ef096d6). The release is treated in 1.35.
 
+1.34 Saturation margins
+-----------------------
+
+``make margins`` (``benches/probes/margins.py``) prints vds - vdsat of every
+device at tt, ss_cold, ff_hot and the ends of 0 to 70 C and 1.62 to 1.98 V,
+at the trimmed code, from the operating point, at the 30 fC peak and 20, 90
+and 200 us after a wake-up. On ef096d6 (10 min 9 s, two ngspice processes)
+the signal path keeps 0.1 V nearly everywhere on the locked corners except
+the devices below. Margins are in volts at the operating point unless a state
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Device
+     - Smallest margin
+     - Set by
+   * - ``preamp.ms`` (folding sink)
+     - 0.060 tt, 0.030 ss_cold; 0.045 at ff_hot 90 us after a wake-up,
+       where it carries 68 uA instead of 39 uA
+     - the NMOS cascode reference and, after a wake-up, ``sg`` held above
+       its operating point
+   * - ``preamp.ml`` and ``preamp.mcp`` (load and its cascode)
+     - 0.097 and 0.038 (ml, tt and ss_cold); 0.010 (mcp, ff_hot); mcp
+       -0.378 and ml -0.092 at ff_hot 90 us after a wake-up
+     - their two margins share vdd - x, which is short at ff_hot and at
+       70 C; after a wake-up vgf and ``pre`` drift up and lift ``x``
+   * - ``pzc.mc``
+     - 0.009 at ff_hot
+     - vcas, the Mc replica on the input replica
+   * - ``shaper.ics`` (int2 feedback tails)
+     - 0.046 tt, 0.029 ss_cold, 0.059 ff_hot
+     - vpz minus the feedback pairs' Vgs at four tail units a pair
+   * - ``shaper.gaq``, ``iaq`` (gA and int1 loads)
+     - 0.037 at ss, 70 C and 1.62 V
+     - vdd minus vpz against the 0.40 V saturation voltage of the lvt
+       0.42/16 loads
+
+vpz of revision 3 sits at the level the divider gave at 1.62 V, so at 1.8 and
+1.98 V the tails have less room than before and the loads more; it rises
+from 1.094 to 1.168 V from 0 to 70 C at tt and 1.62 V (the gA pairs' gate in
+the same run). 836dafb raises it by about 40 mV, which gives the int2
+feedback tails back their margin at ss_cold and costs the loads the same at
+70 C and 1.62 V. Re-centring the preamplifier's references, the wake-up
+release and sizing of the shaper's loads and tails are not done; the misses
+stand in ``signoff/pending`` under ``margins``.
+
+1.35 Wake-up after revision 3
+-----------------------------
+
+With the cascoded bias the wake-up timers, which run on copies of ibp,
+ended the preset about 0.5 us earlier at ff_hot, while ibn was still
+settling, and the sink gate filter, bypassed only during the preset, kept
+``sg`` about 0.35 V above ibn. The sinks ran hot, ``pre`` and vgf drifted
+for hundreds of microseconds, and ``wakeup_held`` read 6.5% at ff_hot for
+the pulse 100 us after enable (``signoff sim`` on ef096d6). The 20 us pulse
+of the ``wakeup`` row stays within 0.45%, because the sink current and the
+baseline drift partly cancel there.
+
+Holding the sink and NMOS cascode gate filters bypassed until the hold ends,
+so that they open with ibn and vbnc settled, put ``sg`` on ibn, but in a
+trial deck that was not kept the 20 us pulse at ff_hot then missed the 1%
+row, since vgf and ``pre`` still rose, so that change alone is not kept. A first cut of the
+full release is kept on the branch ``h4`` (dd3879c), drawn and passing
+``signoff run signoff/preamp.toml``, but not merged: the sink, NMOS cascode
+and load gate filters bypassed until the hold ends, three MIM units on vgf,
+an lvt PMOS cascode with an lvt diode and resistor for vbpc, wider sinks and
+follower, and the Mc replica moved down the level shift. ``make margins`` on
+it, with the preamplifier as schematic and the bias of a8b4ff4, gives the
+preamplifier's signal devices at least 0.114 V in every state. With that
+cut the 20 us pulse of the planted fault ``hold_delay_short`` no longer
+misses the ``wakeup`` row, so the fault would have to be aimed anew, the
+preamplifier grows from 76,855 to 96,442 um2, and the cut was never run on
+the cascoded bias of this revision. ``wakeup_held`` stays in
+``signoff/pending``.
+
 2. Noise by block
 =================
 
@@ -1335,6 +1412,12 @@ The breakdown at ff_hot is listed below.
 
 3. Simulation time
 ==================
+
+In the CI run of a04e0e1 the channel's rows took 2063 s and its faults
+166 s, and ``.ci/run`` stopped after the channel's verdict at 2234 s, over
+its 30-minute aim. The ``wakeup_held`` bench's 206 us transient at a 5 ns
+step at every corner adds to it; no run split the rise by bench, and
+the row or its later pulses may have to move to a make target.
 
 One whole-channel transient of 12 us with a 4 ns step, with the preamplifier
 extracted, takes 10 to 14 s at any of the three corners on one thread, with

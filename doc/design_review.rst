@@ -369,7 +369,11 @@ below.
        140 mV from its DC level, and a pulse 60 us after enable peaked
        0.83% low. The ``wakeup`` row samples only 20 us.
      - serious
-     - SEE_R3_2
+     - Not repaired in this revision. The new row ``wakeup_held``
+       judges it and stands in ``signoff/pending``. With the cascoded bias
+       the preset ends before ibn settles at ff_hot and ``sg`` is held
+       about 0.35 V high (design notes 1.35). The release of the filters
+       at their DC levels is the open item.
      - ``spec:wakeup_held`` (own row, 30 fC at 20, 50, 100 and 200 us after
        enable in one transient) at every corner
    * - R3-3
@@ -377,7 +381,11 @@ below.
        triode 90 us after a wake-up; the folding sink had 32 mV at ss_cold
        and none after a wake-up.
      - moderate
-     - SEE_R3_3
+     - ``make margins`` is committed and its results are in design
+       notes 1.34. vpz now stays at its 1.62 V level at every supply, and
+       836dafb lifts it 40 mV for the int2 feedback tails. The
+       preamplifier's references are not re-centred; the misses stand in
+       ``signoff/pending`` under ``margins``.
      - ``make margins`` (benches/probes/margins.py), results in design
        notes 1.34
    * - R3-4
@@ -460,18 +468,18 @@ built. Its findings are listed below with what was done.
      - Releases planned from analog timers run late at ss, and a release
        within a few microseconds of the first pulse steps the sinks.
      - moderate
-     - SEE_BR4
+     - Open with R3-2. The sink gate filter is released at the end of
+       the preset, which the cascoded bias brings forward at ff_hot.
      - ``wakeup`` at every corner; ``make probe-wakeup``
    * - BR5
      - The supply terms of vpz and ibs do not add up to the measured 2.3%,
        so a term from the output amplifier's reference at a third of vdd
        would remain.
      - moderate
-     - Confirmed: with vpz and ibs fixed the held code still moves 0.5 to
+     - Confirmed: with vpz and ibs fixed the held code still moves 0.1 to
        1.2% over 1.62 to 1.98 V (``make probe-held`` on ef096d6), against
        the 0.5% aimed at. The reference at a third of vdd is kept; the
-       held row is met with 2.6% to spare and the residual is recorded in
-       design notes 1.33.
+       held row is met and the residual is recorded in design notes 1.33.
      - ``spec:peaking_time_held``; ``make probe-held``
    * - BR6
      - The linear 15 + code trim keeps a step of 3.6 to 4.4% at the fast
@@ -496,16 +504,18 @@ built. Its findings are listed below with what was done.
      - A vpz that rises with temperature costs the pfet loads headroom at
        ss, 70 C and 1.62 V.
      - moderate
-     - Confirmed by ``make margins``: vpz rises about 75 mV from 0 to
-       70 C. The loads and tails at ss, 70 C and 1.62 V stay under 0.1 V
-       (design notes 1.34).
+     - Confirmed by ``make margins``: vpz rises 74 mV from 0 to 70 C at tt
+       and 1.62 V. The loads and tails at ss, 70 C and 1.62 V stay under
+       0.1 V (design notes 1.34), and at ss with R and C low the peaking
+       time falls 14% there (``make crossings``, 1.27).
      - ``make margins``; ``make crossings`` (ss_hot_low)
    * - BR9
      - At ss_cold and 1.62 V the folding node has a window of 0.11 to
        0.16 V for both the sink's and the cascode's margin, and the
        follower sink keeps 0.1 V only with a vdsat under 0.14 V.
      - moderate
-     - SEE_BR9
+     - Open with R3-3. The proposed cut of ``in`` - ``pre`` from
+       0.3 V to about 0.2 V is not tried.
      - ``make margins``
    * - BR10
      - The model scales the peaking time as 1/(k0 + code) and its wake-up

@@ -286,3 +286,11 @@ def test_error_pct_both_signs():
     assert measure.error_pct(0.99, 1.0) == pytest.approx(1.0)
     with pytest.raises(measure.MeasureError):
         measure.error_pct(1.0, 0.0)
+
+
+def test_baseline_before_a_drifting_quiet_run():
+    time = numpy.linspace(0.0, 10e-6, 1001)
+    value = 0.6 + 1e-3 * numpy.clip(time - 5e-6, 0.0, None) / 1e-6
+    assert measure.baseline_before(time, value, 2e-6) == pytest.approx(0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse(time, value, 2e-6)

@@ -25,59 +25,63 @@ extracted.
 ## 1. Results
 
 The table below holds every row of the specification as the sign-off command
-judged it in the CI run of commit c5bd9f3 (`signoff run` on
-`signoff/channel.toml` and `signoff/preamp.toml`), at tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, 0 C, R and C high) and ff_hot (ff, 1.98 V, 70 C, R and
-C low), with 10 fixed-seed mismatch samples at tt where a row asks for them.
-Every channel figure is on the preamplifier as extracted from its layout
-(capacitance only), with the pole-zero network, the shaper and the bias as
-schematic netlists with junction areas and estimated wire loads. The sign-off
-command labels such a mixed run "schematic". Only the model's agreement row
-compares the behavioural model with them; every other figure is on
-transistors. The
-worst corner is given.
+judged it in the CI run of commit a04e0e1 (`signoff run` on
+`signoff/channel.toml`), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and
+C high) and ff_hot (ff, 1.98 V, 70 C, R and C low), with 10 fixed-seed
+mismatch samples at tt where a row asks for them. Every channel figure is on
+the preamplifier as extracted from its layout (capacitance only), with the
+pole-zero network, the shaper and the bias as schematic netlists with junction
+areas and estimated wire loads. The sign-off command labels such a mixed run
+"schematic". That run ended in SIGNOFF FAIL: the `model` bench stopped at tt
+and ss_cold on a quiet run whose output drifts upward, so `model_agreement`
+had no value, and `wakeup_held` missed. The model bench's baseline of the
+quiet run is mended in the commit after it; the whole CI has not run again.
+The worst corner is given.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| ENC (`enc`) | at most 600 e- | 473.5 e- | ss_cold (456.9 at tt, 468.4 at ff_hot) | met, preamplifier extracted |
-| ENC stretch (`enc_stretch`) | at most 350 e- | 473.5 e- | ss_cold | stretch, not met |
-| Peaking time after trim (`peaking_time`) | 0.95 to 1.05 us | 0.982 to 1.031 us | tt to ff_hot | met |
-| Peaking time after trim, mismatch (`peaking_time_mismatch`) | 0.95 to 1.05 us | 0.982 to 1.000 us | tt, 10 samples | met |
-| Peaking time at code 8, before trim (`peaking_time_untrimmed`) | reported | 0.818 to 1.115 us | ff_hot to ss_cold | reported |
-| Peaking time at code 8, before trim, mismatch (`peaking_time_untrimmed_mismatch`) | reported | 0.930 to 0.996 us | tt, 10 samples | reported |
-| Peaking time held at 0 and 70 C and 1.62 and 1.98 V (`peaking_time_held`, own row) | 0.95 to 1.05 us | 0.956 to 1.0545 us | ff_hot at 70 C and 1.62 V | not met, out of reach after three attempts, pending |
-| Full scale at 30 fC, typical (`function_tt`) | 0.15 to 1.0 V | 0.514 V | tt | met |
-| Full scale at 30 fC (`function`) | 0.12 to 1.0 V | 0.406 to 0.636 V | ss_cold to ff_hot | met |
-| Pole-zero undershoot at 30 fC (`undershoot`) | at most 2 % | 0 % | every corner | met; the tail lies above the baseline, +0.20 to +0.37 % (`pulse.tail_pct`) |
-| Undershoot, mismatch (`undershoot_mismatch`) | at most 2 % | 0 % | tt, 10 samples | met; tail +0.15 to +0.51 % |
-| INL, 0 to 30 fC (`inl`) | at most 1 % | 0.21 % | ss_cold | met |
-| Active power (`active_power`) | at most 1.2 mW | 1.056 mW | tt | met |
+| ENC (`enc`) | at most 600 e- | 464.0 e- | ss_cold (444.9 at tt, 455.3 at ff_hot) | met, preamplifier extracted |
+| ENC stretch (`enc_stretch`) | at most 350 e- | 464.0 e- | ss_cold | stretch, not met |
+| Peaking time after trim (`peaking_time`) | 0.95 to 1.05 us | 0.986 to 1.003 us | ss_cold to ff_hot | met |
+| Peaking time after trim, mismatch (`peaking_time_mismatch`) | 0.95 to 1.05 us | 0.980 to 1.003 us | tt, 10 samples | met |
+| Peaking time at code 8, before trim (`peaking_time_untrimmed`) | reported | 0.830 to 1.111 us | ff_hot to ss_cold | reported |
+| Peaking time at code 8, before trim, mismatch (`peaking_time_untrimmed_mismatch`) | reported | 0.921 to 0.999 us | tt, 10 samples | reported |
+| Peaking time held at 0 and 70 C and 1.62 and 1.98 V (`peaking_time_held`, own row) | 0.95 to 1.05 us | 0.968 to 1.014 us | ff_hot to ss_cold | met |
+| Full scale at 30 fC, typical (`function_tt`) | 0.15 to 1.0 V | 0.543 V | tt | met |
+| Full scale at 30 fC (`function`) | 0.12 to 1.0 V | 0.418 to 0.665 V | ss_cold to ff_hot | met |
+| Pole-zero undershoot at 30 fC (`undershoot`) | at most 2 % | 0 % | every corner | met; the tail lies above the baseline, +0.10 to +0.12 % (`pulse.tail_pct`) |
+| Undershoot, mismatch (`undershoot_mismatch`) | at most 2 % | 0.11 % | tt, 10 samples | met |
+| INL, 0 to 30 fC (`inl`) | at most 1 % | 0.53 % | ff_hot | met |
+| Active power (`active_power`) | at most 1.2 mW | 1.077 mW | tt | met |
 | Power-down current (`powerdown_current`) | at most 1 uA | 0.43 uA | ff_hot | met |
-| Wake-up error at 20 us (`wakeup`) | at most 1 % | 0.31 % | ss_cold | met |
-| Wake-up error, mismatch (`wakeup_mismatch`, own row) | at most 1 % | 0.45 % | tt, 10 samples | met |
-| Preamplifier phase margin, 0 to 30 fC (`preamp_phase_margin`) | at least 55 deg | 71.96 deg | ss_cold | met |
+| Wake-up error at 20 us (`wakeup`) | at most 1 % | 0.33 % | ff_hot | met |
+| Wake-up error, mismatch (`wakeup_mismatch`, own row) | at most 1 % | 0.34 % | tt, 10 samples | met |
+| Wake-up held, pulses 20 to 200 us after enable (`wakeup_held`, own row) | at most 1 % | 6.57 % | ff_hot, 100 us after enable (0.89 % at tt, 0.42 % at ss_cold) | not met, pending |
+| Preamplifier phase margin, 0 to 30 fC (`preamp_phase_margin`) | at least 55 deg | 72.51 deg | ss_cold | met |
 | Shaper loop phase margin (`shaper_phase_margin`) | at least 55 deg | 59.96 deg | ss_cold | met |
-| Bias start-up (`bias_startup`) | at most 10 us | 8.17 us | ss_cold | met |
-| Model against transistors, peak at 5, 15 and 30 fC (`model_agreement`) | at most 3 % | 0.73 % | ss_cold (0.52 at tt, 0.51 at ff_hot) | met |
+| Bias start-up (`bias_startup`) | at most 10 us | 8.13 us | tt | met |
+| Model against transistors, peak at 5, 15 and 30 fC (`model_agreement`) | at most 3 % | no value at tt and ss_cold | the bench stopped (see above) | error in that run |
 
-The drawn preamplifier alone (`signoff/preamp.toml`, SIGNOFF PASS in the same
-run) is listed below.
+The CI run stopped after the channel's verdict, so the drawn preamplifier
+alone (`signoff/preamp.toml`) is listed below from its own `signoff run` on
+246983b, which ended in SIGNOFF PASS. CI also took 2,234 s, over its
+30-minute aim, mostly in the 200 us transients of `wakeup_held`.
 
 | Item | Figure |
 |---|---|
 | DRC, kit KLayout deck and Magic | no violation (preamp and gate filter) |
 | LVS, Magic and netgen | 136 devices and 15 ports match (preamp), 11 and 6 (gate filter) |
-| Area, bounding box | 76,855 um2 |
-| Wiring capacitance, extracted | 3,881 fF |
-| Loop margin with the preamplifier extracted (`loop_phase_margin`, own row) | 71.96 to 75.42 deg, at least 55 |
+| Area, bounding box | 77,252 um2 |
+| Wiring capacitance, extracted | 3,866 fF |
+| Loop margin with the preamplifier extracted (`loop_phase_margin`, own row) | 72.54 to 76.18 deg, at least 55 |
 
-The kit's extraction counts metal 4 over metal 3 inside each MIM as wiring,
-which makes Cf read 5% large: the extracted charge gain is about 5% low and
-the ENC about 5% high (`kit_extraction` in `signoff/pending`, design notes
-1.29). The noise of each block at each corner is in `doc/design_notes.rst`
+The kit's extraction counts metal 4 over metal 3 inside each MIM as wiring.
+Cf is now contacted by one via column, so only 4.7 fF lie between `fb` and
+`pre` beside it, and Cz carries sixty times that (`kit_extraction` in
+`signoff/pending`, design notes 1.28 and 1.29). The noise of each block at each corner is in `doc/design_notes.rst`
 (`make noise`), with the change of every figure from schematic to extraction
-(1.29) and the crossings of the ranges (`make crossings`, 1.27, on the
-schematic of 81ff20c). Rows that are not met stand in `signoff/pending` with
+(1.29) and the crossings of the ranges (`make crossings`, 1.27, on ef096d6 with the
+preamplifier extracted). Rows that are not met stand in `signoff/pending` with
 their reason.
 
 The datasheet is `doc/datasheet.rst`. The real-number model of the channel,
@@ -104,6 +108,8 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 | `make model-params` | the `model` bench at the three corners through `signoff sim`, outside CI, which leaves each corner's `model_params.txt` under `build/model/bench/` |
 | `make model-sweeps` | the long sweeps on the model with those parameters: linearity at 1 fC steps, peaking time against code, trains of pulses at rising rate; results in `build/model/sweeps.txt` |
 | `make fault-model` | the planted fault `hold_delay_short` on a copy of the project, through the `model` and `wakeup` benches at tt |
+| `make margins` | vds - vdsat of every device at the three corners and the ends of the ranges, at rest, at the 30 fC peak and after a wake-up, outside CI; results in design notes 1.34 |
+| `make probe-wakeup`, `probe-held`, `probe-shaper`, `probe-swing`, `probe-mim` | the probes behind the design notes' figures, outside CI (benches/probes/) |
 | `make plots` | the datasheet's plots from the last sign-off run and the model sweeps (needs Debian's python3-matplotlib) |
 
 Other targets: `make signoff`, `make test` and `make pending`.

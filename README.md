@@ -60,7 +60,7 @@ The worst corner is given.
 | Preamplifier phase margin, 0 to 30 fC (`preamp_phase_margin`) | at least 55 deg | 72.51 deg | ss_cold | met |
 | Shaper loop phase margin (`shaper_phase_margin`) | at least 55 deg | 59.96 deg | ss_cold | met |
 | Bias start-up (`bias_startup`) | at most 10 us | 8.13 us | tt | met |
-| Model against transistors, peak at 5, 15 and 30 fC (`model_agreement`) | at most 3 % | no value at tt and ss_cold | the bench stopped (see above) | error in that run |
+| Model against transistors, peak at 5, 15 and 30 fC (`model_agreement`) | at most 3 % | no value at tt and ss_cold in that run; 0.50 % at tt and 0.76 % at ss_cold after the bench's mend (`signoff sim` of the model bench on f9511b0) | ss_cold | error in the CI run, met after the mend |
 
 The CI run stopped after the channel's verdict, so the drawn preamplifier
 alone (`signoff/preamp.toml`) is listed below from its own `signoff run` on

@@ -1137,8 +1137,8 @@ The steps below failed on the way.
 * The first cut of the reference ran at 4.4 core branches into 132 kohm and
   fed vpz directly. The review of the plan (design review BR1) expected the
   core's noise current across the resistor to reach the output, and a noise
-  run of that cut showed the bias core's devices at the top of the
-  breakdown. The gigaohm filter removes it; the larger current then lets the
+  run of that cut (a scratch deck, not kept) showed the bias core's devices
+  at the top of the breakdown. The gigaohm filter removes it; the larger current then lets the
   reference settle within the preset.
 * With a 0.2 V drop for the cascode gate, the gate's own sink left
   saturation at 1.62 V. Six segments instead of nine keep it saturated.

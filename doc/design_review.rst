@@ -445,8 +445,9 @@ built. Its findings are listed below with what was done.
      - serious
      - The reference feeds vpz through a gigaohm gate filter, bypassed
        until the wake-up hold ends. vpz draws no current, so the filter
-       costs nothing at DC. The bias block's share at tt is below that of
-       the divider it replaces.
+       costs nothing at DC. The bias block gives 106.5 e- at tt in the
+       ``enc`` breakdown of the CI run of a04e0e1, against 111.2 e- with
+       the divider (CI run of b7d7cec, design notes section 2).
      - ``enc`` at every corner; ``make noise``
    * - BR2
      - 3.4 uA into 20 pF and a 180 kohm string would leave vpz about 12 mV

@@ -54,12 +54,13 @@ noise: all
 	    fi; \
 	    echo; cat $$breakdown
 
-# each block's shortest bench, and the channel's pulse, enc and peaking, once at
-# the crossings of the ranges (benches/crossings.toml), outside CI
+# each block's shortest bench, and the channel's pulse, linearity, enc and
+# peaking, once at the crossings of the ranges (benches/crossings.toml),
+# outside CI
 # A missed row is a result and is kept in the log; a bench that could not run
 # (signoff sim exit 2) fails the target.
-CROSSING_BENCHES = loop shaper_loop startup pulse enc peaking
-CROSSING_CORNERS = ss_hot_low,ff_cold_low,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSING_BENCHES = loop shaper_loop startup pulse linearity enc peaking
+CROSSING_CORNERS = ss_hot_low,ff_cold_low,ff_hot_low,ss_rc_low,ss_rc_low_hot,ff_rc_high
 crossings: all
 	@mkdir -p build/crossings; failed=0; \
 	for bench in $(CROSSING_BENCHES); do \

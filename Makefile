@@ -12,7 +12,7 @@ MAGIC   ?= magic
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layout typical noise crossings margins model-params model-sweeps fault-model plots signoff test pending ci clean \
-        probe-wakeup probe-held probe-shaper probe-swing probe-mim
+        probe-wakeup probe-held probe-shaper probe-swing probe-mim probe-ends
 
 all: netlists layout
 
@@ -122,6 +122,16 @@ $(addprefix probe-,$(PROBES)): probe-%: all
 	    $(PYTHON) benches/probes/table.py build/probes/$*/spec/probe_$* $(PROBE_CORNERS) \
 	        build/probes/$*/figures.txt || { tail -20 build/probes/$*.log; exit 1; }; \
 	    [ $$status -eq 0 ] || { echo "signoff sim exit $$status, see build/probes/$*.log"; exit 1; }
+
+# INL, compression by node and the shaper's tightest devices at the locked
+# corners and the ends of signoff/headroom.toml, on the schematic
+# preamplifier, outside CI. SET holds NAME=VALUE constants of cells/shaper.py
+# and cells/bias.py, applied to a copy, for example
+# make probe-ends SET="LOAD_FINGERS_QUIET=4" ENDS=build/probes/ends_quiet4
+ENDS         ?= build/probes/ends
+ENDS_CORNERS ?= tt,ss_cold,ff_hot,tt_hot_low,ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low_hot
+probe-ends: netlists
+	$(PYTHON) benches/probes/ends.py $(ENDS) --corners $(ENDS_CORNERS) $(foreach setting,$(SET),--set $(setting))
 
 # a lone 14 um MIM, drawn and extracted as Cf is; prints the capacitance that
 # the extraction adds between its plates beside the device

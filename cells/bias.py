@@ -10,6 +10,10 @@ from netlist import Netlist
 UNIT_W = 0.45
 UNIT_L = 20
 
+# the shaper's ibs line device, four times the unit's W/L on its area
+IBS_W = 0.9
+IBS_L = 10
+
 # constant-gm core
 CORE_UNITS = 8
 CORE_RATIO = 4
@@ -48,7 +52,7 @@ KEEP_SEGMENT_L = 100
 VPZ_SHARE = 17.6
 VPZ_UNITS = 128
 VPZ_SEGMENTS = 1
-VPZ_SEGMENT_L = 30.2
+VPZ_SEGMENT_L = 24
 VPZ_CAPS = 4
 VPZ_CAP_SIDE = 50
 
@@ -143,7 +147,7 @@ pfet("sbp", "sbm", "vp", "vdd", MIRROR_W * IBS_SHARE * IBS_SCALE * IBS_BOOST, MI
 pfet("sbs", "ibs", "presetb", "sbm", 1, 0.15)
 nfet("sbw", "ibs", "preset", "sbd", 20, 0.15, "wide, or its drop lifts ibs at ss_cold")
 for index in range(8 * IBS_SCALE * IBS_BOOST):
-    nfet(f"sbd{index + 1}", "sbd", "sbd", "vss", UNIT_W, UNIT_L)
+    nfet(f"sbd{index + 1}", "sbd", "sbd", "vss", IBS_W, IBS_L)
 out()
 out(f"* ibn, {IBN_UNITS} core branches")
 for index in range(IBN_UNITS):
@@ -199,13 +203,15 @@ nfet("hln", "holdl", "hdb", "vss", 0.42, 0.5)
 out()
 
 ruled("Shaper common mode")
-out("* reference, a unit diode and a core-current drop, near 1.15 V at any supply")
+out("* reference, a unit diode and a core-current drop, near 1.08 V at any supply")
 out("* The shaper pairs' gm follows the level of vpz through their body effect,")
 out("* and a divider of vdd moved the peaking time by 2.3% over the supply range.")
-out("* The diode units run at the density of the ibs units, where Vgs barely")
-out("* moves with temperature, and the resistor drop is the core's own drop")
-out("* scaled by a resistor ratio. The large current charges the filter within")
-out("* a few microseconds after enable.")
+out("* The diode units run at the density of the shaper's pair units, where Vgs")
+out("* barely moves with temperature, and the resistor drop is the core's own")
+out("* drop scaled by a resistor ratio, so it follows the tails' saturation")
+out("* voltage. The drop leaves the int2 feedback tails about 0.05 V of margin at")
+out("* ss and every pfet load its saturation at 70 C and 1.62 V. The large")
+out("* current charges the filter within a few microseconds after enable.")
 pfet("zp", "vzr", "vp", "vdd", MIRROR_W * VPZ_SHARE, MIRROR_L)
 resistor_chain("rz", "vzr", "zd", VPZ_SEGMENTS, VPZ_SEGMENT_L)
 for index in range(VPZ_UNITS):

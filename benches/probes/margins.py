@@ -230,12 +230,12 @@ def models(corner):
     return text
 
 
-def write_deck(folder, corner, code, charge, control, wake=False):
+def write_deck(folder, corner, code, charge, control, wake=False, cells=ROOT / "cells"):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text("%s\n.temp %g\n.param vdd=%g\n" % (models(corner), corner["temp"], corner["vdd"]))
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(".include %s\n" % (ROOT / "cells" / (cell + ".spice"))
+    netlist.write_text("".join(".include %s\n" % (cells / (cell + ".spice"))
                                for cell in CELLS if cell != "channel"))
     settings = ["alterparam charge=%g" % charge]
     settings += ["alterparam bit%d=%d" % (bit, (code >> bit) & 1) for bit in range(4)]
@@ -325,10 +325,11 @@ def checked(vectors, listed, path):
 class TrimChannel:
     """The channel in the shape testbench.trim expects, one batch run a pulse."""
 
-    def __init__(self, corner, folder, init):
+    def __init__(self, corner, folder, init, cells=ROOT / "cells"):
         self.corner = dict(corner)
         self.folder = folder
         self.init = init
+        self.cells = cells
         self.conditions = {"vdd": corner["vdd"], "temp": corner["temp"], "code": 8,
                            "charge": testbench.TRIM_CHARGE}
 
@@ -344,15 +345,15 @@ class TrimChannel:
         control = ["save v(out)", "tran %g %g 0 %g" % (PULSE_STEP, PULSE_STOP, PULSE_STEP),
                    "write out.raw"]
         deck = write_deck(self.folder / ("code%d" % code), corner, code, self.conditions["charge"],
-                          control)
+                          control, cells=self.cells)
         run(deck, self.init)
         vectors = read_raw(deck.parent / "out.raw")
         return measure.pulse(vectors["time"], vectors["out"], testbench.ARRIVAL)
 
 
-def trim(corner, folder, init):
+def trim(corner, folder, init, cells=ROOT / "cells"):
     base = dict(corner, vdd=testbench.TRIM_VDD, temp=testbench.TRIM_TEMP)
-    return testbench.trim(TrimChannel(base, folder, init))
+    return testbench.trim(TrimChannel(base, folder, init, cells))
 
 
 # ------------------------------------------------------------------------------

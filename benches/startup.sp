@@ -29,40 +29,40 @@ vsense_ibn ibn ibn_load 0
 xload_ibn ibn_load ibn_load 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xload_ibp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* shaper reference diode, 32 units
+* shaper reference diode, 32 units of the ibs line
 vsense_ibs ibs ibs_load 0
-xload_ibs1 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs2 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs3 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs4 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs5 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs6 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs7 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs8 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs9 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs10 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs11 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs12 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs13 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs14 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs15 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs16 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs17 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs18 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs19 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs20 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs21 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs22 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs23 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs24 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs25 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs26 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs27 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs28 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs29 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs30 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs31 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xload_ibs32 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xload_ibs1 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs2 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs3 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs4 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs5 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs6 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs7 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs8 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs9 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs10 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs11 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs12 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs13 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs14 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs15 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs16 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs17 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs18 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs19 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs20 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs21 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs22 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs23 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs24 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs25 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs26 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs27 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs28 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs29 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs30 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs31 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xload_ibs32 ibs_load ibs_load 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * gates of the shaper tails on ibs, about 8100 um2 of gate
 cload_ibs ibs_load 0 48p

@@ -41,7 +41,8 @@ class ProbeError(RuntimeError):
 
 def cells_with(settings, folder):
     """The cells, with the generated ones written again after NAME = VALUE
-    settings in their scripts. Without settings the committed cells serve."""
+    settings, each in every script that has it. Without settings the
+    committed cells serve."""
     if not settings:
         return ROOT / "cells"
     folder.mkdir(parents=True, exist_ok=True)
@@ -57,8 +58,8 @@ def cells_with(settings, folder):
             text, count = pattern.subn("%s = %s" % (name, value), script.read_text())
             script.write_text(text)
             hits += count
-        if hits != 1:
-            raise ProbeError("%s is set %d times in the scripts of %s" % (name, hits, ", ".join(GENERATED)))
+        if hits == 0:
+            raise ProbeError("%s is no constant of the scripts of %s" % (name, ", ".join(GENERATED)))
     for cell in GENERATED:
         subprocess.run([sys.executable, str(folder / (cell + ".py")), str(folder / (cell + ".spice"))],
                        check=True)

@@ -752,6 +752,52 @@ peaking time shortens by 14%. The vpz of revision 3 rises 74 mV (tt, 1.62 V) fro
 0 to 70 C, which takes that much from the loads there. The ENC at
 ss_hot_low rose from 501 to 527 e- for the same reason.
 
+Revision 4 (1.36) ran ``make crossings`` on the netlists of e8b31e3, with
+linearity added and with ss with R and C low at 70 C and 1.62 V
+(ss_rc_low_hot) as a sixth crossing (40 min wall time on 8 cores beside
+other runs). The worst figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Bench and row
+     - Worst figure on e8b31e3
+     - Result
+   * - ``loop``, preamp_phase_margin
+     - 73.5 deg at ss_hot_low
+     - met
+   * - ``shaper_loop``, shaper_phase_margin
+     - 67.8 deg at ff_rc_high
+     - met
+   * - ``startup``, bias_startup
+     - 8.49 us at ff_rc_high
+     - met
+   * - ``pulse``, function and undershoot
+     - 0.330 V at ss_rc_low_hot; 0.09% at ff_rc_high
+     - met
+   * - ``linearity``, inl
+     - 4.95% at ss_rc_low_hot and 1.07% at ss_rc_low, both at code 0;
+       0.08 to 0.39% elsewhere
+     - missed at ss with R and C low
+   * - ``enc``, enc
+     - 526 e- at ss_rc_low_hot, 497 e- at ss_hot_low (409 to 493 e-
+       elsewhere)
+     - met
+   * - ``peaking``, peaking_time
+     - 1.093 us at ff_rc_high, at code 15
+     - missed
+   * - ``peaking``, peaking_time_held
+     - 0.931 to 0.992 us at ss with R and C low, at code 0; 1.060 to
+       1.102 us at ff_rc_high, at code 15
+     - missed
+
+At ss with R and C low the channel now works at 70 C and 1.62 V, with the
+peaking time 0.99 us there, but the output pair leaves saturation at the
+30 fC peak and the gA and int1 loads keep about 0.03 V, so its INL stays
+above 1% (1.36). With the passives against the transistors the trim still
+runs out at both ends.
+
 1.28 Preamplifier layout
 ------------------------
 
@@ -1154,10 +1200,10 @@ The steps below failed on the way.
 ``make margins`` (``benches/probes/margins.py``) prints vds - vdsat of every
 device at tt, ss_cold, ff_hot and the ends of 0 to 70 C and 1.62 to 1.98 V,
 at the trimmed code, from the operating point, at the 30 fC peak and 20, 90
-and 200 us after a wake-up. On ef096d6 (10 min 9 s, two ngspice processes)
-the signal path keeps 0.1 V nearly everywhere on the locked corners except
-the devices below. Margins are in volts at the operating point unless a state
-is named.
+and 200 us after a wake-up, with the preamplifier as schematic. On the
+netlists of e8b31e3 (15 min 22 s, two ngspice processes beside other runs)
+the signal path keeps 0.1 V nearly everywhere except the devices below.
+Margins are in volts at the operating point unless a state is named.
 
 .. list-table::
    :header-rows: 1
@@ -1167,34 +1213,35 @@ is named.
      - Smallest margin
      - Set by
    * - ``preamp.ms`` (folding sink)
-     - 0.060 tt, 0.030 ss_cold; 0.045 at ff_hot 90 us after a wake-up,
-       where it carries 68 uA instead of 39 uA
+     - 0.060 tt, 0.029 ss_cold; -0.008 to -0.021 over a 30 fC pulse after
+       a wake-up at the three corners, -0.089 at ff, 70 C, 1.62 V 20 us
+       after enable
      - the NMOS cascode reference and, after a wake-up, ``sg`` held above
-       its operating point
+       its operating point (1.35)
    * - ``preamp.ml`` and ``preamp.mcp`` (load and its cascode)
-     - 0.097 and 0.038 (ml, tt and ss_cold); 0.010 (mcp, ff_hot); mcp
-       -0.378 and ml -0.092 at ff_hot 90 us after a wake-up
+     - 0.096 and 0.038 (ml, tt and ss_cold); 0.010 (mcp, ff_hot); mcp
+       -0.375 and ml -0.090 at ff_hot 90 us after a wake-up
      - their two margins share vdd - x, which is short at ff_hot and at
        70 C; after a wake-up vgf and ``pre`` drift up and lift ``x``
    * - ``pzc.mc``
-     - 0.009 at ff_hot
-     - vcas, the Mc replica on the input replica
+     - -0.031 at ff_hot, -0.065 over the 30 fC pulse there; 0.010 at tt
+       over the pulse
+     - pz rests at vpz, 0.08 V lower since revision 4 (1.36), while Mc's
+       source follows ``in``, which rises with the supply
+   * - ``preamp.mf``
+     - -0.019 at ff, 0 C, 1.98 V 90 us after a wake-up, at 7 pA
+     - vgf drifting after a wake-up (1.35)
    * - ``shaper.ics`` (int2 feedback tails)
-     - 0.046 tt, 0.029 ss_cold, 0.059 ff_hot
-     - vpz minus the feedback pairs' Vgs at four tail units a pair
-   * - ``shaper.gaq``, ``iaq`` (gA and int1 loads)
-     - 0.037 at ss, 70 C and 1.62 V
-     - vdd minus vpz against the 0.40 V saturation voltage of the lvt
-       0.42/16 loads
+     - 0.091 tt, 0.068 ss_cold, 0.105 ff_hot; 0.050 at ss, 70 C, 1.62 V
+       over a pulse after a wake-up
+     - vpz minus the lvt feedback pairs' Vgs at eight tail units a pair
 
-vpz of revision 3 sits at the level the divider gave at 1.62 V, so at 1.8 and
-1.98 V the tails have less room than before and the loads more; it rises
-from 1.094 to 1.168 V from 0 to 70 C at tt and 1.62 V (the gA pairs' gate in
-the same run). 836dafb raises it by about 40 mV, which gives the int2
-feedback tails back their margin at ss_cold and costs the loads the same at
-70 C and 1.62 V. Re-centring the preamplifier's references, the wake-up
-release and sizing of the shaper's loads and tails are not done; the misses
-stand in ``signoff/pending`` under ``margins``.
+Every other shaper device keeps 0.1 V in every state, the gA and int1 loads
+among them, which had 0.037 V at ss, 70 C and 1.62 V before revision 4
+(``make margins`` on ef096d6).
+Re-centring the preamplifier's references, the pole-zero cascode's
+reference and the wake-up release are not done; the misses stand in
+``signoff/pending`` under ``margins``.
 
 1.35 Wake-up after revision 3
 -----------------------------
@@ -1225,18 +1272,164 @@ preamplifier grows from 76,855 to 96,442 um2, and the cut was never run on
 the cascoded bias of this revision. ``wakeup_held`` stays in
 ``signoff/pending``.
 
+1.36 Shaper headroom at 70 C and 1.62 V
+---------------------------------------
+
+The configuration ``signoff/headroom.toml`` judges INL at tt, ss and ff at
+70 C and 1.62 V and at ff, 0 C and 1.98 V, and the full scale at ss with R
+and C low, 70 C and 1.62 V. On 1af25ce it read an INL of 1.60, 1.87 and
+1.88% at the hot, low-supply end, compressing, and 1.03% at ff, 0 C and
+1.98 V, expanding, and 19 mV of full scale at ss with R and C low (``signoff
+sim signoff/headroom.toml`` on 1af25ce, preamplifier extracted).
+
+Under 1.62 V the shaper stacked a pfet load's saturation voltage (0.32 to
+0.40 V for the lvt 0.42/16 loads of gA and int1), the signal swing, the pair
+Vgs with its body effect (0.82 to 0.85 V) and a tail's saturation voltage
+(0.19 to 0.24 V on the ibs line) at the three corners and at 70 C and
+1.62 V (``make margins`` on 1af25ce). vpz sets the level of the stack and
+rises with temperature, and at 70 C and 1.62 V out2 rests 20 to 31 mV
+above it and rises 0.08 to 0.14 V at the 30 fC peak, so the int2 loads (lvt 0.42/4) kept
+only 0.045 to 0.065 V of vds - vdsat at the 30 fC peak, where their output
+resistance falls, and the gA load at ss kept none at rest. At ss with R and C
+low the unit current and with it every overdrive and vpz are highest, which
+put the loads and the output pair in triode. At 0 C the int2 feedback pairs,
+at twice the unit density, lose gm on the 0.17 V of out2 at ff and 1.98 V,
+so int2's gain expanded.
+
+The repair takes room from every level of the stack.
+
+* Every device on the ibs gate (the 32 reference diodes, the pair and
+  output tails, the amplifier bias and the bias block's 64 boost diodes) is
+  0.9/10 instead of 0.45/20. That is four times the W/L on the same gate
+  area, so the tails saturate at half the overdrive and the ibs node keeps
+  its charge and its wake-up timing.
+* The vpz drop is 24 um of res_high_po instead of 30.2 um, about 0.08 V less
+  (vpz 1.08 V at tt, 1.14 V at ss, 70 C and 1.62 V).
+* The gA and int1 loads have two fingers of 0.42/16 a tail unit and the
+  int2 loads eight fingers of 0.42/4, at their old lengths, so their output
+  resistance and the integrators' gain stay.
+* int2's feedback pairs are nfet_01v8_lvt at eight tail units, four times
+  the unit density and about twice the unit's linear range, and their
+  lower threshold keeps their sources as high as the units'. int2's input
+  is eight unit widths instead of six and its capacitor nine MIM units, and
+  both integrators use 18.3 um units, so the trim still lands on codes 7,
+  13 and 2.
+* The output transconductor's two tails meet at the middle of Rg. Their
+  noise is then common-mode and cancels in the mirrors. With a tail on each
+  source it was the largest part of the output stage's noise, and the
+  quarter-density tails would have doubled it. The pfet mirror resistors
+  are 7 kohm instead of 10 kohm, so the pair drains keep their room at the
+  peak, and the output amplifier's reference is 0.4 of vdd instead of a
+  third, so the nfet mirror keeps its drop and saturation at 1.62 V.
+
+The figures before and after the repair are listed below (``signoff sim
+signoff/headroom.toml`` on 1af25ce and ``signoff run`` in the CI run of
+19db928, preamplifier extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 26 26
+
+   * - Case
+     - Row
+     - 1af25ce
+     - 19db928
+   * - tt, 70 C, 1.62 V, code 7
+     - ``inl``
+     - 1.60%
+     - 0.12%
+   * - ss, R and C high, 70 C, 1.62 V, code 13
+     - ``inl``
+     - 1.87%
+     - 0.22%
+   * - ff, R and C low, 70 C, 1.62 V, code 2
+     - ``inl``
+     - 1.88%
+     - 0.08%
+   * - ff, R and C low, 0 C, 1.98 V, code 2
+     - ``inl``
+     - 1.03%
+     - 0.55%
+   * - ss, R and C low, 70 C, 1.62 V, code 0
+     - ``function``
+     - 0.019 V
+     - 0.330 V
+
+At the locked corners the ENC is 440.0, 455.3 and 454.8 e- at tt, ss_cold and ff_hot
+(444.9, 464.0 and 455.3 e- in the CI run of a04e0e1), the INL 0.24, 0.03
+and 0.34% and the held peaking time 0.975 to 1.036 us (CI run of 19db928, section 4 of the datasheet). ``make margins``
+on the netlists of e8b31e3 leaves every shaper device 0.1 V of vds - vdsat
+in every state at the three corners and at the ends of 0 to 70 C and 1.62
+to 1.98 V, but the int2 feedback tails, which keep 0.05 V at ss, 70 C and
+1.62 V (1.34).
+
+The steps below failed on the way.
+
+* Wider loads alone removed the compression at 70 C and 1.62 V but left
+  int2's expansion at ff, 0 C and 1.98 V above 1%, since the int2 loads'
+  soft saturation had partly offset it before.
+* The lvt feedback pairs at four times the unit density left their own
+  tails a few tens of millivolts at ss, 70 C and 1.62 V until the ibs line
+  moved to a quarter of the density and vpz came down.
+* With the output amplifier's tail and bias devices made wider, a diode
+  drawn as one 2 um finger against the 1 um fingers of aa1 and ao1 copied
+  the bias current with the narrow-width shift, raised the output loop's
+  crossover by about half and took its margin under the 55 deg row at
+  ss_cold. The diode is now drawn with fingers as wide as theirs.
+* The pole-zero cascode Mc keeps Mz's drains at the level of ``in``, which
+  rises with the supply, and pz sits at vpz. With vpz 0.08 V lower, Mc is
+  in triode at 70 C and 1.98 V (``make margins``, 1.34). The pole-zero tail
+  stays within +-0.2% (``pulse.tail_pct``), and the margin stands in
+  ``signoff/pending`` under ``margins``.
+
+At ss with R and C low, 70 C and 1.62 V the channel now works, with 0.33 V
+of full scale, but its INL is about 5% there, and 1.07% at 0 C and 1.62 V
+(``make crossings``, 1.27). Three attempts on that case were made with
+``make probe-ends`` (schematic preamplifier, trimmed codes) and are listed
+below. None reached 1%, and the crossing stands in ``signoff/pending`` under
+``corner_crossings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Attempt
+     - INL there
+     - What else it did
+   * - The repair as built (no setting)
+     - 5.18%
+     - The output pair ``gob`` leaves saturation at the 30 fC peak
+       (-0.046 V) and the gA and int1 loads keep 0.03 V.
+   * - Four fingers on the gA and int1 loads
+       (``SET="LOAD_FINGERS_QUIET=4"``)
+     - 4.68%
+     - ``gob`` still leaves saturation. The loads' slower mirror pole moves
+       the trim to code 15 at ss, the end of the span, and the undershoot
+       rises to 0.42 to 0.56% at tt and at ff, 0 C, 1.98 V.
+   * - The same with a 21 um vpz drop
+       (``SET="LOAD_FINGERS_QUIET=4 VPZ_SEGMENT_L=21"``)
+     - 2.92%
+     - The int2 feedback tails enter triode there and keep 0.018 V at ss,
+       70 C and 1.62 V, and the undershoot reaches 0.54%.
+
+The three settings run through ``make probe-ends SET="..."``, which writes the
+cells with the constants changed on a copy.
+
 2. Noise by block
 =================
 
 The tables below give the electrons rms of each block at the trimmed code,
 from the ``.noise`` run of the ``enc`` bench at each corner in the CI run of
-b7d7cec (the same bench as ``make noise CORNER=...``), with the
+19db928 (the same bench as ``make noise CORNER=...``), with the
 preamplifier extracted and the other blocks schematic. The parts add up to
 the bench's ENC in root-sum-square. The extracted preamplifier's devices
-carry Magic's names: at tt its largest are Mf (``x199``, 98.9 e-) and the
-two fingers of the NMOS cascode (``x174`` and ``x304``, 66.0 e- each).
+carry Magic's names: at tt its largest is Mf (``x41``, 97.0 e-), then the
+int1 and gA pairs (73.5 and 70.9 e-) and the nfet mirror reference of the
+bias block (69.9 e-). The output transconductor's tails, 80.8 and 75.3 e- at
+tt in ``make noise CORNER=tt`` on 1af25ce, are common-mode since revision 4 (1.36) and no
+longer among the largest.
 
-2.1 tt (1.8 V, 27 C), code 7, 2.731 uV per electron
+2.1 tt (1.8 V, 27 C), code 7, 2.651 uV per electron
 ---------------------------------------------------
 
 The breakdown at tt is listed below.
@@ -1252,49 +1445,49 @@ The breakdown at tt is listed below.
      - Shot
      - Total
    * - shaper
-     - 215
-     - 329.4
-     - 84.3
+     - 214
+     - 307.7
+     - 78.9
      - 0.0
-     - 340.1
+     - 317.7
    * - preamp
      - 328
-     - 234.3
-     - 142.2
+     - 233.5
+     - 141.9
      - 0.0
-     - 274.1
+     - 273.2
    * - bias
-     - 299
-     - 91.6
-     - 63.1
+     - 444
+     - 93.5
+     - 62.1
      - 0.0
-     - 111.2
+     - 112.2
    * - detector
      - 0
      - 0.0
      - 0.0
-     - 73.6
-     - 73.6
+     - 72.2
+     - 72.2
    * - pzc
      - 62
-     - 13.8
+     - 12.9
      - 1.0
      - 0.0
-     - 13.8
+     - 12.9
    * - testbench
      - 6
-     - 6.5
+     - 6.6
      - 0.0
      - 0.0
-     - 6.5
+     - 6.6
    * - all
-     - 910
-     - 414.8
-     - 177.0
-     - 73.6
-     - 456.9
+     - 1054
+     - 397.7
+     - 173.8
+     - 72.2
+     - 440.0
 
-2.2 ss_cold (1.62 V, 0 C), code 13, 2.188 uV per electron
+2.2 ss_cold (1.62 V, 0 C), code 13, 2.096 uV per electron
 ---------------------------------------------------------
 
 The breakdown at ss_cold is listed below.
@@ -1310,50 +1503,50 @@ The breakdown at ss_cold is listed below.
      - Shot
      - Total
    * - shaper
-     - 215
-     - 353.1
-     - 96.6
+     - 214
+     - 329.4
+     - 92.0
      - 0.0
-     - 366.0
+     - 342.1
    * - preamp
      - 328
-     - 234.2
-     - 147.6
+     - 233.0
+     - 146.9
      - 0.0
-     - 276.8
+     - 275.4
    * - bias
-     - 299
-     - 70.5
-     - 53.6
+     - 444
+     - 77.0
+     - 55.2
      - 0.0
-     - 88.6
+     - 94.8
    * - detector
      - 0
      - 0.0
      - 0.0
-     - 74.3
-     - 74.3
+     - 72.3
+     - 72.3
    * - pzc
      - 62
-     - 13.5
-     - 1.1
+     - 12.6
+     - 1.0
      - 0.0
-     - 13.5
+     - 12.6
    * - testbench
      - 6
-     - 6.6
+     - 6.7
      - 0.0
      - 0.0
-     - 6.6
+     - 6.7
    * - all
-     - 910
-     - 429.8
-     - 184.4
-     - 74.3
-     - 473.5
+     - 1054
+     - 411.1
+     - 181.9
+     - 72.3
+     - 455.3
 
-2.3 ff_hot (1.98 V, 70 C), code 1, 3.37 uV per electron
--------------------------------------------------------
+2.3 ff_hot (1.98 V, 70 C), code 2, 3.284 uV per electron
+--------------------------------------------------------
 
 The breakdown at ff_hot is listed below.
 
@@ -1368,47 +1561,47 @@ The breakdown at ff_hot is listed below.
      - Shot
      - Total
    * - shaper
-     - 215
-     - 322.9
-     - 77.9
+     - 214
+     - 305.9
+     - 71.6
      - 0.0
-     - 332.1
+     - 314.1
    * - preamp
      - 328
-     - 249.5
-     - 140.7
+     - 249.8
+     - 141.1
      - 0.0
-     - 286.5
+     - 286.9
    * - bias
-     - 299
-     - 122.5
-     - 76.9
+     - 444
+     - 122.3
+     - 72.4
      - 0.0
-     - 144.6
+     - 142.1
    * - detector
      - 0
      - 0.0
      - 0.0
-     - 75.8
-     - 75.8
+     - 72.9
+     - 72.9
    * - pzc
      - 62
-     - 18.3
-     - 1.3
+     - 16.6
+     - 1.0
      - 0.0
-     - 18.3
+     - 16.6
    * - testbench
      - 6
-     - 6.6
+     - 6.8
      - 0.0
      - 0.0
-     - 6.6
+     - 6.8
    * - all
-     - 910
-     - 426.5
-     - 178.3
-     - 75.8
-     - 468.4
+     - 1054
+     - 413.8
+     - 174.0
+     - 72.9
+     - 454.8
 
 3. Simulation time
 ==================

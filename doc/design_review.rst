@@ -526,3 +526,82 @@ built. Its findings are listed below with what was done.
        ``model_agreement`` judges it at the trimmed code. The wake-up
        sequence is not modelled; the datasheet says so.
      - ``spec:model_agreement``
+
+8. Findings on revision 4 of the plan
+=====================================
+
+INL at 70 C and 1.62 V and at ff, 0 C and 1.98 V, and the channel at ss with
+R and C low, 70 C and 1.62 V, failed after revision 3 (H1 below). Revision 4's
+plan (the ibs line at a quarter of the unit density, a lower vpz, wider
+loads, lvt int2 feedback pairs at four times the unit density, a common tail
+in the output transconductor and the output amplifier's reference at 0.4 of
+vdd) was given to a reviewer with the specification and the plan only, to
+break it before it was built. The findings are listed below with what was
+done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - INL up to 1.88% at 70 C, 1.62 V and 1.03% at ff, 0 C, 1.98 V; 19 mV
+       full scale at ss, R and C low, 70 C, 1.62 V.
+     - serious
+     - Revision 4, design notes 1.36.
+     - ``signoff/headroom.toml``
+   * - RV4-1
+     - INL at ss with R and C low, 70 C, 1.62 V is about 5%, and the plan
+       neither mends nor lists it. The reviewer proposed a vpz drop of
+       18.6 um and four load fingers, since its model gave the tails 0.1 to
+       0.27 V of room.
+     - serious
+     - Confirmed at 4.95% (``make crossings``) and listed under
+       ``corner_crossings``. The reviewer's tail room left out the int2
+       feedback pairs at four times the unit density, whose tails keep
+       0.05 V at ss, 70 C, 1.62 V. Four load fingers with a 21 um drop gave
+       2.92% there, put those tails in triode and raised the undershoot to
+       0.54% (design notes 1.36).
+     - ``make crossings``; ``make probe-ends``
+   * - RV4-2
+     - The integrators' gate loads move the time constants, so the trim
+       would land on codes near 6 at tt and 1 at ff, and the plan's figures
+       were taken at the old codes.
+     - moderate
+     - Not confirmed. The benches trim at 27 C and 1.8 V and land on codes
+       7, 13 and 2, as before, with the peaking time 0.987 to 1.023 us after
+       trim (CI run of 19db928).
+     - ``spec:peaking_time``, ``spec:peaking_time_mismatch``
+   * - RV4-3
+     - pz sits at vpz, now 0.08 V lower, while ``in`` rises with the supply,
+       so the pole-zero cascode Mc leaves saturation at 70 C and 1.98 V.
+     - moderate
+     - Confirmed: Mc has -0.03 V of vds - vdsat at rest at ff_hot and
+       -0.06 V over the 30 fC pulse (``make margins``). The pole-zero tail
+       stays within +-0.2% and no undershoot appears. The cascode reference
+       is not re-centred; it stands under ``margins`` in
+       ``signoff/pending``.
+     - ``pulse.tail_pct``, ``spec:undershoot``; ``make margins``
+   * - RV4-4
+     - lvt feedback pairs at four times the unit density do not follow the
+       constant-gm core, so int2's pole drifts about 1% more over 0 to
+       70 C and spends a third of the held peaking time's budget.
+     - moderate
+     - Confirmed in part: the held peaking time spans 0.975 to 1.036 us in
+       the CI run of 19db928 (0.968 to 1.014 us in the CI run of a04e0e1).
+       The row is met at every corner, and the lvt pairs are kept for their
+       linear range.
+     - ``spec:peaking_time_held``
+   * - RV4-5
+     - Concerns without a failing case: power-down leakage of the wider
+       int2 loads, the amplifier's input pair at 0.4 of vdd at ss_cold, and
+       the noise of the 7 kohm mirror resistors.
+     - minor
+     - Measured: 0.64 uA of power-down current at ff_hot, the amplifier's
+       lvt pair and tail saturated at ss_cold (``make margins``), and the
+       ENC 440.0 to 455.3 e- (CI run of 19db928).
+     - ``spec:powerdown_current``, ``spec:enc``; ``make margins``

@@ -531,7 +531,8 @@ built. Its findings are listed below with what was done.
 =====================================
 
 INL at 70 C and 1.62 V and at ff, 0 C and 1.98 V, and the channel at ss with
-R and C low, 70 C and 1.62 V, failed after revision 3 (H1 below). Revision 4's
+R and C low, 70 C and 1.62 V, failed after revision 3 (H1 below), and the datasheet left the power-up
+with ``pd`` low undefined (H2). Revision 4's
 plan (the ibs line at a quarter of the unit density, a lower vpz, wider
 loads, lvt int2 feedback pairs at four times the unit density, a common tail
 in the output transconductor and the output amplifier's reference at 0.4 of
@@ -554,6 +555,12 @@ done.
      - serious
      - Revision 4, design notes 1.36.
      - ``signoff/headroom.toml``
+   * - H2
+     - With ``pd`` low through a 100 us supply ramp, ``in`` is released
+       before the supply settles and 30 fC pulses read about 50% low.
+     - moderate
+     - The datasheet asks for ``pd`` high until ``vdd`` has settled.
+     - ``startup`` bench, case A
    * - RV4-1
      - INL at ss with R and C low, 70 C, 1.62 V is about 5%, and the plan
        neither mends nor lists it. The reviewer proposed a vpz drop of

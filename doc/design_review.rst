@@ -561,6 +561,13 @@ done.
      - moderate
      - The datasheet asks for ``pd`` high until ``vdd`` has settled.
      - ``startup`` bench, case A
+   * - H3
+     - Trim step 3 left the neighbour's prediction open; the end-code fit,
+       2% long mid-range, lets a mismatch sample keep code 8 and hold under
+       0.95 us at 0 C, 1.98 V (issue 25).
+     - moderate
+     - Datasheet states the scaled prediction.
+     - ``spec:peaking_time_mismatch``
    * - RV4-1
      - INL at ss with R and C low, 70 C, 1.62 V is about 5%, and the plan
        neither mends nor lists it. The reviewer proposed a vpz drop of

@@ -1423,9 +1423,9 @@ from the ``.noise`` run of the ``enc`` bench at each corner in the CI run of
 19db928 (the same bench as ``make noise CORNER=...``), with the
 preamplifier extracted and the other blocks schematic. The parts add up to
 the bench's ENC in root-sum-square. The extracted preamplifier's devices
-carry Magic's names: at tt its largest is Mf (``x41``, 97.0 e-), then the
-int1 and gA pairs (73.5 and 70.9 e-) and the nfet mirror reference of the
-bias block (69.9 e-). The output transconductor's tails, 80.8 and 75.3 e- at
+carry Magic's names. At tt the channel's largest device is Mf (``x41``,
+97.0 e-), then the int1 and gA pairs (73.5 and 70.9 e-) and the nfet mirror
+reference of the bias block (69.9 e-). The output transconductor's tails, 80.8 and 75.3 e- at
 tt in ``make noise CORNER=tt`` on 1af25ce, are common-mode since revision 4 (1.36) and no
 longer among the largest.
 
@@ -1605,6 +1605,12 @@ The breakdown at ff_hot is listed below.
 
 3. Simulation time
 ==================
+
+In the CI run of 32a0598, on a clean clone with nothing else on the 8
+cores, the channel's rows took 1628 s and its faults 215 s, the headroom
+configuration's rows 358 s, the drawn preamplifier's rows 92 s after 37 s of
+extraction, LVS and DRC, and the whole of ``.ci/run`` 2322 s, over its
+30-minute aim.
 
 In the CI run of a04e0e1 the channel's rows took 2063 s and its faults
 166 s, and ``.ci/run`` stopped after the channel's verdict at 2234 s, over

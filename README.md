@@ -35,7 +35,9 @@ areas and estimated wire loads. The sign-off command labels such a mixed run
 "schematic". That run ended in SIGNOFF OPEN: the one row that failed,
 `wakeup_held`, stands in `signoff/pending`. The whole `.ci/run` passed on a
 clean clone in 3,626 s, over its 30-minute aim, beside other simulations on
-the same cores. The worst corner is given.
+the same cores; the CI run of 32a0598, whose circuits and benches are those
+of 19db928 but the start-up bench's load (f1a4a35), took 2,322 s alone. The
+worst corner is given.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
